@@ -1,0 +1,32 @@
+* codes 1 and 11 (001011) from the CODE pins to the electrodes, one pulse each
+.include ../spice/stim_driver.spice
+.include parts.sp
+
+vhigh vddh 0 {vdd}
+vlow vddl 0 pwl(0 0 2u {vddl})
+xref iref_src vddh reference_mirror
+viref iref_src iref 0
+
+vclk clk 0 pulse(0 {vddl} 0.5u 1n 1n 0.499u 1u)
+vpd pd 0 pwl(0 {vddl} 5.505u {vddl} 5.506u 0 95.505u 0 95.506u {vddl} 100.505u {vddl} 100.506u 0)
+ven en 0 {vddl}
+vhigh_bit high_bit 0 {vddl}
+vlow_bit low_bit 0 0
+vsecond second 0 pwl(0 0 97u 0 97.001u {vddl})
+xsite vddh vddl iref clk pd en low_bit low_bit second low_bit second high_bit busy we ce driven_site
+
+vload we_load we 0
+xload we_load ce electrode_load
+
+.save v(pd) i(vload) i(viref)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5n 190u 0 20n
+let iload = i(vload)
+let iref = i(viref)
+let pd = v(pd)
+wrdata code_path.txt iload iref pd
+.endc
+.end

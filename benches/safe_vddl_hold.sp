@@ -1,0 +1,31 @@
+* VDDL sagging to 0.8 V in the middle of the stim phase, PD held low
+.include ../spice/stim_driver.spice
+.include parts.sp
+
+vhigh vddh_src 0 {vdd}
+vddh_meter vddh_src vddh 0
+vlow vddl 0 pwl(0 0 2u {vddl} 20u {vddl} 21u 0.8)
+xref iref_src vddh_src reference_mirror
+viref iref_src iref 0
+
+vclk clk 0 pulse(0 {vddl} 0.5u 1n 1n 0.499u 1u)
+vpd pd 0 pwl(0 {vddl} 5.505u {vddl} 5.506u 0)
+ven en 0 {vddl}
+vcode code 0 {vddl}
+xsite vddh vddl iref clk pd en code code code code code code busy we ce driven_site
+vload we_load we 0
+xload we_load ce electrode_load
+
+.save v(pd) v(vddl) i(viref) i(vload)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5n 50u 0 20n
+let iload = i(vload)
+let iref = i(viref)
+let pd = v(pd)
+let vddl = v(vddl)
+wrdata safe.txt iload iref pd vddl
+.endc
+.end
