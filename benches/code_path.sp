@@ -2,7 +2,7 @@
 .include ../spice/stim_driver.spice
 .include parts.sp
 
-vhigh vddh 0 {vdd}
+vhigh vddh 0 pwl(0 0 1u {vdd})
 vlow vddl 0 pwl(0 0 2u {vddl})
 xref iref_src vddh reference_mirror
 viref iref_src iref 0
@@ -23,7 +23,7 @@ xload we_load ce electrode_load
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 190u 0 20n
+tran 5n 190u 0 20n uic
 let iload = i(vload)
 let iref = i(viref)
 let pd = v(pd)

@@ -2,7 +2,7 @@
 .include ../spice/stim_analog.spice
 .include parts.sp
 
-vhigh vddh 0 {vdd}
+vhigh vddh 0 pwl(0 0 0.5u {vdd})
 vlow vddl 0 {vddl}
 xref x vddh reference_mirror
 
@@ -21,7 +21,7 @@ xload we_load ce electrode_load
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 70u 0 50n
+tran 10n 70u 0 50n uic
 let iload = i(vload)
 let we = v(we)
 wrdata headroom.txt iload we

@@ -2,7 +2,7 @@
 .include ../spice/stim_analog.spice
 .include parts.sp
 
-vhigh vddh 0 {vdd}
+vhigh vddh 0 pwl(0 0 50n {vdd})
 vlow vddl 0 {vddl}
 xref x vddh reference_mirror
 
@@ -16,7 +16,7 @@ xload we ce electrode_load
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.05n 700n 0 0.1n
+tran 0.05n 700n 0 0.1n uic
 let sw0_in = v(xsite.sw0_in)
 let sw1_in = v(xsite.sw1_in)
 let sw2_in = v(xsite.sw2_in)

@@ -5,6 +5,10 @@ c_we we l1 10n
 r_tissue l1 l2 10k
 c_ce l2 l3 10n
 c_block l3 ce 100n
+* dc paths for the operating point, far slower than a pulse
+r_we we l1 1g
+r_ce l2 l3 1g
+r_block l3 ce 1g
 .ends electrode_load
 
 * the reference as an ideal current with its source impedance

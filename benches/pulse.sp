@@ -3,7 +3,7 @@
 .include parts.sp
 
 * supplies, VDDL ramped so that the clamp resets the sequencer
-vhigh vddh_src 0 {vdd}
+vhigh vddh_src 0 pwl(0 0 1u {vdd})
 vddh_meter vddh_src vddh 0
 vlow vddl_src 0 pwl(0 0 2u {vddl})
 vddl_meter vddl_src vddl 0
@@ -26,7 +26,7 @@ xload we_load ce electrode_load
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 98u 0 20n
+tran 5n 98u 0 20n uic
 let iload = i(vload)
 let iref = i(viref)
 let pd = v(pd)

@@ -2,7 +2,7 @@
 .include ../spice/stim_driver.spice
 .include parts.sp
 
-vhigh vddh_src 0 {vdd}
+vhigh vddh_src 0 pwl(0 0 1u {vdd})
 vddh_meter vddh_src vddh 0
 vlow vddl 0 pwl(0 0 2u {vddl})
 xref iref_src vddh_src reference_mirror
@@ -23,7 +23,7 @@ xload we_load ce electrode_load
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 198u 0 20n
+tran 5n 198u 0 20n uic
 let iload = i(vload)
 let iref = i(viref)
 let pd = v(pd)

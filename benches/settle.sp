@@ -2,7 +2,7 @@
 .include ../spice/stim_analog.spice
 .include parts.sp
 
-vhigh vddh 0 {vdd}
+vhigh vddh 0 pwl(0 0 1u {vdd})
 vlow vddl 0 {vddl}
 xref x vddh reference_mirror
 
@@ -18,7 +18,7 @@ xload we_load ce electrode_load
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 18u 0 20n
+tran 5n 18u 0 20n uic
 let iload = i(vload)
 let pd = v(pd)
 let x = v(x)

@@ -18,7 +18,7 @@ xload we ce electrode_load
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 165u 0 50n
+tran 20n 165u 0 50n uic
 let ihigh = i(vddh_meter)
 let vddh = v(vddh)
 let pd = v(pd)

@@ -12,6 +12,7 @@ EDGE_WINDOW = 100e-9
 OUTSIDE_SHARE = 0.01
 PD_SWING = 50e-3
 MISSED = 100.0
+SUPPLIES_UP = 2e-6
 
 
 def phase_edges(t, current, full_scale, release):
@@ -25,7 +26,9 @@ def phase_edges(t, current, full_scale, release):
         return None
     if rev_on[0] < stim_on[0]:
         return None
-    edges = [stim_on[0], stim_off[stim_off > stim_on[0]], rev_on[0], rev_off[rev_off > rev_on[0]]]
+    # a switching transient can recross half scale just after an edge, so a phase ends only
+    # outside the guard interval that the outside-current check also leaves out
+    edges = [stim_on[0], stim_off[stim_off > stim_on[0] + GUARD], rev_on[0], rev_off[rev_off > rev_on[0] + GUARD]]
     if not len(edges[1]) or not len(edges[3]):
         return None
     edges[1], edges[3] = edges[1][0], edges[3][0]
@@ -76,12 +79,17 @@ def pulse_figures(t, current, iref, pd, we, ce, supply_high, supply_low, vddh, v
     if leak > OUTSIDE_SHARE * full_scale:
         errors.append(MISSED)
 
-    quiet = t < release
+    # the bench ramps both supplies from zero in its first 2 us, and that power-up is printed apart
+    quiet = (t >= SUPPLIES_UP) & (t < release)
     if asserted is not None:
         quiet |= t > asserted + GUARD
+    if not quiet.any():
+        raise MeasureError("no power-down interval after the supplies are up")
     swing = max(np.max(np.abs(we[quiet])), np.max(np.abs(ce[quiet])))
     if swing > PD_SWING:
         errors.append(MISSED)
+    power_up = t < SUPPLIES_UP
+    power_up_swing = max(np.max(np.abs(we[power_up])), np.max(np.abs(ce[power_up]))) if power_up.any() else 0.0
 
     charge = integral(t, current)
     phase_charge = np.interp(0.5 * (stim_off + rev_on), t, charge)
@@ -106,6 +114,7 @@ def pulse_figures(t, current, iref, pd, we, ce, supply_high, supply_low, vddh, v
         reversal_width_us=widths["reversal"] * 1e6,
         outside_pct=leak / full_scale * 100,
         pd_swing_mv=swing * 1e3,
+        power_up_swing_mv=power_up_swing * 1e3,
         edge_peak_ua=max(peaks) * 1e6,
     )
     return figures

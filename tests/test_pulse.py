@@ -101,3 +101,36 @@ def test_short_record_fails():
     values = [value[keep] if isinstance(value, np.ndarray) else value for value in values]
     with pytest.raises(MeasureError):
         pulse_figures(*values)
+
+
+def test_edge_transient_does_not_end_the_phase():
+    wave = list(synthetic())
+    t, current = wave[0], wave[1].copy()
+    rev_on = RELEASE + 8e-6 + 40e-6
+    dip = (t > rev_on + 2e-9) & (t < rev_on + 4e-9)
+    current[dip] = -0.3 * FULL
+    wave[1] = current
+    figures = pulse_figures(*wave)
+    assert figures["reversal_width_us"] == pytest.approx(20.0, abs=0.01)
+    assert figures["pulse_error_pct"] < 0.05
+
+
+def test_reversal_cut_short_reads_its_width():
+    figures = pulse_figures(*synthetic(widths=(20e-6, 20e-6, 10e-6)))
+    assert figures["reversal_width_us"] == pytest.approx(10.0, abs=0.01)
+    assert figures["pulse_error_pct"] >= 49
+
+
+def test_swing_before_release_reads_100_and_power_up_is_printed_apart():
+    wave = list(synthetic())
+    t = wave[0]
+    ce = np.where((t > 3e-6) & (t < 4e-6), 0.06, 0.0)
+    ce = ce + np.where(t < 1e-6, 0.2, 0.0)
+    wave[5] = ce
+    figures = pulse_figures(*wave)
+    assert figures["pulse_error_pct"] == 100
+    assert figures["power_up_swing_mv"] == pytest.approx(200.0)
+    wave[5] = np.where(t < 1e-6, 0.2, 0.0)
+    figures = pulse_figures(*wave)
+    assert figures["pulse_error_pct"] < 0.05
+    assert figures["pd_swing_mv"] < 1

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had not written it, working concrete cases by hand. Their
+eleven faults (R1 to R11) were fixed in the plan before any circuit was drawn up. A second reading of the plan and the
+specification found four more cases (S1 to S4), which were checked against the first circuit. The table gives each
+case, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet,
+the key of its open item in ``signoff/pending`` is given instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - case
+     - severity
+     - failing case
+     - fix or reason for none
+     - test or run
+   * - R1
+     - high
+     - The eight-cycle wake-up counted from the first edge that samples PD low reads 9 us from the PD pin, a 12.5%
+       pulse error at every corner.
+     - PD, EN and CODE are launched on the rising CLK edge, and stim begins on the eighth edge that samples PD low.
+     - ``pulse`` bench (PD launched 5 ns after a rising edge), every corner; ``test_stim_delayed_by_160_ns_reads_two_percent``.
+   * - R2
+     - high
+     - IREF alone charging the 9 pF gate line makes settling take 5.3 to 6.8 us, and with the replica cascode unbiased
+       IREF drives G above VDDH.
+     - IREF charges only X. A PMOS source follower inside the replica loop drives G, so its offset is common to
+       replica and array. X is pulled low and IREF shunted in power-down. Units are stacks of devices of L 10 um at most.
+     - ``settle`` bench prints ``x_peak_v`` and ``g_peak_v``, every corner; replica loop cases ``loop_x_*`` of the
+       ``stability`` bench. On the extracted core: ``stim_driver:spec:settle/extracted``.
+   * - R3
+     - high
+     - VDDL sagging to 0.8 V during stim leaves the level shifters unable to flip while a 0.6 V detector does not trip,
+       so the bridge stays on.
+     - The clamp's detector is a scaled copy of the shifters' pull-down and trips below 1.08 V. Its output reads safe
+       while unpowered, and every latch powers up safe.
+     - Project rows ``safe_vddl_hold`` and ``safe_vddl_ramp`` at tt. The extreme corners and the VDDH ramp with VDDL
+       absent: ``safe_state_corners``.
+   * - R4
+     - medium
+     - The wake-up budget had no time for the OTA to slew the cascode gate, and left out the release latency.
+     - PD release acts at once on bias, OTA and replica loop, and the OTA slews at 1.5 V/us at least.
+     - ``settle`` bench, release and steering applied together, prints ``cg_peak_v``, every corner.
+   * - R5
+     - medium
+     - 2 pF electrode pins hold 6.1 pC at fast_hot, which breaks the net-charge target and the residual-charge row.
+     - Electrode pins carry 0.5 pF at most, and the net-charge target is 3.5 pC.
+     - ``net_charge`` row of the ``pulse`` bench at fast_hot on the schematic. With the drawn bridge and with 2 pF added
+       a pin: ``pin_capacitance_case``.
+   * - R6
+     - medium
+     - A stability bench of the OTA and DAC alone would hide the bias spread and never show the replica loop.
+     - The bench runs on stim_analog with probes at the cascode gate and at X, codes 1, 8 and 63, S on the keep switch
+       and in stim, and prints the worst of both loops.
+     - ``phase_margin`` row of the ``stability`` bench, every corner.
+   * - R7
+     - medium
+     - A 1% limit read instantaneously trips on every phase-end tail, so both pulse rows read 100.
+     - The limit applies to the mean current over each interval outside stim and reversal, 500 ns after each edge left out.
+     - ``test_short_tail_passes`` and ``test_steady_gap_current_reads_100``.
+   * - R8
+     - medium
+     - Switches of one electrode that overlap at an edge short VDDH to VSS, and with EN low the discharge switches
+       opened before EN was sampled.
+     - Break before make of 2 to 5 ns between the switches of one electrode, make before break between keep and a
+       bottom switch, both in the VDDH gate drivers. EN is sampled on the edge where stim would start, and with EN low
+       the discharge switches stay closed.
+     - ``pulse`` bench prints ``edge_peak_ua``, every corner; project row ``safe_en_low``. The logic-bench case:
+       ``stim_driver:spec:logic_bench``.
+   * - R9
+     - medium
+     - A VDDL drop during stim with PD held low releases the reset, and the next edge starts an unrequested pulse.
+     - After reset the sequencer is disarmed until it samples PD high.
+     - Project row ``safe_vddl_ramp`` (VDDL back with PD held low), tt. The logic-bench case:
+       ``stim_driver:spec:logic_bench``.
+   * - R10
+     - medium
+     - The sequencer in d_cosim draws no current, so the power-down row would read low.
+     - The power_down bench is to run the synthesised sequencer as kit transistors, behind a VDDL header that keeps
+       only the PD input path powered.
+     - ``sequencer_netlist`` and ``vddl_header``; until then the stretch row ``pd_current`` is measured without the
+       sequencer's leakage.
+   * - R11
+     - medium
+     - Planted faults caught by dnl or pulse add 20 minutes to CI.
+     - Each fault is aimed at a cheap check.
+     - CPU time of each bench in the README; the faults themselves: ``faults``.
+   * - S1
+     - high
+     - The VDDL header removes the sequencer's supply in power-down, so it wakes in an unknown state and can never have
+       sampled PD high; with a reset it never arms.
+     - Not built yet. The arm flag is to sit in an always-powered latch set by PD high and cleared by the clamp's
+       reset, and the switched logic is to be reset at each header turn-on.
+     - ``vddl_header``, which also holds this case.
+   * - S2
+     - high
+     - Code bits reversed between the sequencer and the DAC pass every bench that runs at code 0 or 63, yet code 1
+       delivers 64 uA.
+     - A bench drives codes 1 and 11 from the CODE pins and checks both phases against 2 uA a step. The reversal was
+       real: ngspice hands a d_cosim vector to Verilog most significant bit first.
+     - Project row ``code_path`` at tt.
+   * - S3
+     - medium
+     - IREF has no headroom budget, and an ideal bench source never runs out of it.
+     - The PMOS follower holds X near 1 V. X must stay 0.3 V below VDDH, and the benches feed IREF from a PMOS mirror
+       on VDDH, which runs out of headroom as a real one does.
+     - Project row ``iref_headroom`` of the ``settle`` bench, every corner.
+   * - S4
+     - medium
+     - Bus resistance is said to set the DNL, but a capacitance-only extraction leaves it out.
+     - Not built yet, because the core is not drawn. Bus segments calculated from the drawn geometry are to be added
+       to a copy of the extracted netlist, with its DNL and full scale held as project rows.
+     - ``bus_resistance_case``.

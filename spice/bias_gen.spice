@@ -1,0 +1,43 @@
+.subckt bias_gen run run_b ibias_ota ibias_dac vddh vss
+
+* pmos mirror
+xp1 p1 vp vddh vddh sg13_hv_pmos w=2u l=4u ; long l for matching at 1 uA
+xp2 p2 vp vddh vddh sg13_hv_pmos w=2u l=4u ; long l for matching at 1 uA
+xp3 vn vpc p1 vddh sg13_hv_pmos w=4u l=1u ; cascode, low drop
+xp4 vp vpc p2 vddh sg13_hv_pmos w=4u l=1u ; cascode, low drop
+
+* nmos pair and resistor
+xn1 n1 vn vss vss sg13_hv_nmos w=20u l=1u ng=2 ; near weak inversion at 1 uA
+xn2 n2 vn rs vss sg13_hv_nmos w=160u l=1u ng=16 ; eight times n1
+xn3 vn vnc n1 vss sg13_hv_nmos w=10u l=1u ; cascode, low drop
+xn4 vp vnc n2 vss sg13_hv_nmos w=10u l=1u ; cascode, low drop
+xr rs vss vss rppd w=0.5u l=40u b=2 ; about 60 kohm, sets 0.94 uA per branch
+
+* cascode gates
+* vnc is taken from vpc rather than vp, so a single kick on vpc frees both cascode gates
+xn6 vpc vn vss vss sg13_hv_nmos w=10u l=1u ; half branch current
+xp6 vpc vpc vddh vddh sg13_hv_pmos w=0.5u l=7u ; leaves p1 about 0.45 V of drain
+xp5 vnc vpc vddh vddh sg13_hv_pmos w=0.5u l=7u ; copies p6
+xn5 vnc vnc vss vss sg13_hv_nmos w=0.5u l=2.5u ; leaves n1 about 0.15 V of drain
+
+* outputs
+xo1 o1 vn vss vss sg13_hv_nmos w=40u l=1u ng=4 ; twice n1
+xo1c ibias_dac vnc o1 vss sg13_hv_nmos w=20u l=1u ng=2 ; twice n3
+xo2 o2 vn vss vss sg13_hv_nmos w=40u l=1u ng=4 ; twice n1
+xo2c ibias_ota vnc o2 vss sg13_hv_nmos w=20u l=1u ng=2 ; twice n3
+
+* start-up
+* kick is precharged to vddh in power-down and drains once vn is up, so no static current remains
+xs_reset kick run vddh vddh sg13_hv_pmos w=1u l=0.45u ; switch only
+xs_cap kick vss cap_cmim w=6u l=6u ; about 55 ff, holds kick until vn arrives
+xs_kick vpc kick sm vss sg13_hv_nmos w=0.5u l=10u ; weak, limits the start overshoot
+xs_en sm run vn vss sg13_hv_nmos w=1u l=0.45u ; blocks the kick path in power-down
+xs_done kick vn vss vss sg13_hv_nmos w=20u l=1u ng=2 ; drains kick within 0.3 us
+
+* power-down
+xoff_vp vp run vddh vddh sg13_hv_pmos w=1u l=0.45u ; switch only
+xoff_vpc vpc run vddh vddh sg13_hv_pmos w=1u l=0.45u ; switch only
+xoff_vn vn run_b vss vss sg13_hv_nmos w=1u l=0.45u ; switch only
+xoff_vnc vnc run_b vss vss sg13_hv_nmos w=1u l=0.45u ; switch only
+
+.ends bias_gen
