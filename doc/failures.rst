@@ -22,8 +22,8 @@ Bleed read as drive current
 No operating point for the whole site
    Every bench stopped at its operating point with "timestep too small". The electrode load's series capacitors left
    floating nodes, and the bias generator's start-up acts only in a transient. The load now has 1 GOhm across each
-   capacitor, and the transient benches ramp VDDH from zero and start from zero with ``uic``. The dnl and stability
-   benches still need an operating point and give no value yet.
+   capacitor, and the transient benches ramp VDDH from zero and start from zero with ``uic``. The dnl bench became a
+   code staircase in a transient. The stability bench still needs an operating point and gives no value yet.
 
 Reversal read as 1.4 ns long
    The pulse measure ended the reversal at the first upward crossing of half scale. At the gap to reversal edge the
@@ -39,3 +39,9 @@ Bias generator overshoot at start
    The first start-up kick pulled the PMOS gate, so the cascode gate stayed at VDDH and the output overshot 40 times.
    The kick now acts on the cascode gate through a switch gated by run, and its drain device was enlarged, which leaves
    a peak of 1.7 times at tt.
+
+Bias start-up only in a transient
+   The bias generator's start-up kick was a capacitor precharged in power-down, so an operating point could settle in
+   the zero-current state and left X at the top of the 50 MOhm reference source. A weak pull-up held off by the core's
+   own gate now drives the kick, which breaks the zero state in DC as well. It costs 0.5 uA at tt, and the start-up
+   overshoot fell from 1.7 to 1.06 times.

@@ -3,6 +3,7 @@ import numpy as np
 from measure.waves import MeasureError, main, read_table, run_folder
 
 CODES = 64
+SETTLED_SHARE = 0.2
 
 
 def dnl_figures(codes, current):
@@ -21,9 +22,27 @@ def dnl_figures(codes, current):
             "fs_ua": current[-1] * 1e6, "lsb_ua": lsb * 1e6, "zero_na": current[0] * 1e9}
 
 
+def settled_codes(t, code, current):
+    """Each code of a staircase and its mean current over the last fifth of its step."""
+    t, current = np.asarray(t, float), np.asarray(current, float)
+    level = np.rint(np.asarray(code, float)).astype(int)
+    steps = np.flatnonzero(np.diff(level)) + 1
+    starts, stops = np.r_[0, steps], np.r_[steps, len(t)]
+    codes, means = [], []
+    for start, stop in zip(starts, stops):
+        begin, end = t[start], t[stop - 1]
+        window = (t >= end - SETTLED_SHARE * (end - begin)) & (t <= end)
+        if window.sum() < 2:
+            continue
+        codes.append(level[start])
+        means.append(np.trapezoid(current[window], t[window]) / (t[window][-1] - t[window][0]))
+    return np.array(codes), np.array(means)
+
+
 def run():
-    table = read_table(run_folder() / "dnl.txt", ["code", "isink"])
-    return dnl_figures(table["code"], table["isink"])
+    table = read_table(run_folder() / "dnl.txt", ["time", "code", "isink"])
+    codes, current = settled_codes(table["time"], table["code"], table["isink"])
+    return dnl_figures(codes, current)
 
 
 if __name__ == "__main__":

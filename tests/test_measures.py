@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure.code_path import code_figures
-from measure.dnl import dnl_figures
+from measure.dnl import dnl_figures, settled_codes
 from measure.headroom import droop_figures
 from measure.loop_gain import loop_figures, middlebrook, phase_margin
 from measure.safe_state import safe_figures
@@ -41,6 +41,31 @@ def test_worst_step_in_both_orders():
     second[40:] -= 0.3 * LSB
     assert dnl_figures(np.arange(64), first)["dnl_lsb"] == pytest.approx(0.3, abs=0.01)
     assert dnl_figures(np.arange(64), second)["dnl_lsb"] == pytest.approx(0.3, abs=0.01)
+
+
+def staircase(current_of_code, step=1e-6, codes=range(64)):
+    t = np.arange(0, len(codes) * step, 5e-9)
+    index = np.minimum((t / step).astype(int), len(codes) - 1)
+    code = np.array(list(codes))[index]
+    current = np.array([current_of_code(c) for c in code])
+    start_spike = (t - index * step) < 0.1 * step
+    return t, code + 0.02, np.where(start_spike, 5 * current + 1e-5, current)
+
+
+def test_staircase_reads_settled_current_of_each_code():
+    t, code, current = staircase(lambda c: c * LSB + (0.4 * LSB if c >= 32 else 0))
+    codes, means = settled_codes(t, code, current)
+    assert list(codes) == list(range(64))
+    assert means[32] - means[31] == pytest.approx(1.4 * LSB, rel=1e-3)
+    figures = dnl_figures(codes, means)
+    assert figures["dnl_lsb"] == pytest.approx(1.4 * 63 / 63.4 - 1, abs=1e-3)
+
+
+def test_staircase_with_a_missing_code_fails():
+    t, code, current = staircase(lambda c: c * LSB, codes=[c for c in range(64) if c != 20])
+    codes, means = settled_codes(t, code, current)
+    with pytest.raises(MeasureError):
+        dnl_figures(codes, means)
 
 
 def test_reversed_bits_read_large_dnl():

@@ -32,7 +32,8 @@ Every figure below is from the schematic (no block is drawn yet) at tt (3.3 V, 1
 | iref_headroom (project row) | 0.3 V at least | 1.94 V | settle |
 | headroom | 2 % at most (slow_cold) | 0.014 % at tt | headroom |
 | startup | 3 us at most | 7.7 us, missed | startup |
-| dnl, fs_sigma, phase_margin | | no value yet (operating point) | dnl, stability |
+| dnl | 0.5 LSB at most | 0.0002 LSB without mismatch, full scale 125.79 uA | dnl, --samples 0 |
+| phase_margin | 60 degrees at least | no value yet (operating point) | stability |
 
 ## Commands
 
