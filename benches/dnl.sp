@@ -1,34 +1,59 @@
-* sink current at every code, parked on the keep switch and read at KEEP
+* sink current at every code, one dc point a code, parked on a keep switch and read at KEEP
 .include ../spice/stim_analog.spice
 .include parts.sp
 
-.param step=0.6u start=8u
-vhigh vddh 0 pwl(0 0 1u {vdd})
-vlow vddl 0 {vddl}
+vhigh vddh 0 {vdd}
+vkeep keep 0 {vddl}
 xref x reference_source
-vkeep keep_src 0 {vddl}
-vkeep_meter keep_src keep 0
 
-* the code counts up one step at a time, each bit a square wave of twice the period of the one below
-vpd pd 0 pwl(0 {vddl} 2u {vddl} 2.001u 0)
-vb0 b0 0 pulse(0 {vddl} {start + step} 1n 1n {step - 1n} {2 * step})
-vb1 b1 0 pulse(0 {vddl} {start + 2 * step} 1n 1n {2 * step - 1n} {4 * step})
-vb2 b2 0 pulse(0 {vddl} {start + 4 * step} 1n 1n {4 * step - 1n} {8 * step})
-vb3 b3 0 pulse(0 {vddl} {start + 8 * step} 1n 1n {8 * step - 1n} {16 * step})
-vb4 b4 0 pulse(0 {vddl} {start + 16 * step} 1n 1n {16 * step - 1n} {32 * step})
-vb5 b5 0 pulse(0 {vddl} {start + 32 * step} 1n 1n {32 * step - 1n} {64 * step})
-vpark park 0 {vddl}
-xsite vddh vddl x x cg cg keep we ce pd b0 b1 b2 b3 b4 b5 park 0 0 0 driven_analog
-xload we ce electrode_load
+* bias and keep gate inputs at vddh levels
+vrun run_drive 0 {vdd}
+vrun_b run_b_drive 0 0
+vkeep_gate keep_drive 0 {vdd}
+rrun run_drive run 200
+rrun_b run_b_drive run_b 200
+rkeep_gate keep_drive keep_gate 200
 
-.save v(vddl) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) i(vkeep_meter)
+* code switches follow the swept code
+* the 0.001 keeps floor clear of a sweep value that lands just below its integer
+vsweep sweep 0 0
+bsw0 sw0_drive 0 v = {vdd} * (floor(v(sweep) + 0.001) - 2 * floor(v(sweep) / 2 + 0.001))
+bsw1 sw1_drive 0 v = {vdd} * (floor(v(sweep) / 2 + 0.001) - 2 * floor(v(sweep) / 4 + 0.001))
+bsw2 sw2_drive 0 v = {vdd} * (floor(v(sweep) / 4 + 0.001) - 2 * floor(v(sweep) / 8 + 0.001))
+bsw3 sw3_drive 0 v = {vdd} * (floor(v(sweep) / 8 + 0.001) - 2 * floor(v(sweep) / 16 + 0.001))
+bsw4 sw4_drive 0 v = {vdd} * (floor(v(sweep) / 16 + 0.001) - 2 * floor(v(sweep) / 32 + 0.001))
+bsw5 sw5_drive 0 v = {vdd} * (floor(v(sweep) / 32 + 0.001) - 2 * floor(v(sweep) / 64 + 0.001))
+rsw0 sw0_drive sw0_h 200
+rsw1 sw1_drive sw1_h 200
+rsw2 sw2_drive sw2_h 200
+rsw3 sw3_drive sw3_h 200
+rsw4 sw4_drive sw4_h 200
+rsw5 sw5_drive sw5_h 200
+
+* regulated sink as wired in stim_analog
+xbias run run_b ibias_ota ibias_dac vddh 0 bias_gen
+xota r n cg ibias_ota run run_b vddh 0 sink_ota
+xdac sw0_h sw1_h sw2_h sw3_h sw4_h sw5_h x x cg s r n ibias_dac run run_b vddh 0 dac_core
+
+* keep switch, copied from h_bridge
+* with the whole bridge parked, gmin and source stepping find no operating point unless its
+* gate latches get nodesets, so only the keep device is placed
+xkeep s keep_gate keep 0 sg13_hv_nmos w=20u l=0.45u ng=4
+
+* klu runs this sweep about seven times faster than the default solver
+.option klu
 
 .control
+* the transient fallback of a failed operating point is turned off, so such a point aborts the sweep
+optran 1 1 1 0 1u 0
+dc vsweep 0 63 1
+
+* code read back at the switch gates, and the loop error that shows each point regulates
+let code = (v(sw0_h) + 2 * v(sw1_h) + 4 * v(sw2_h) + 8 * v(sw3_h) + 16 * v(sw4_h) + 32 * v(sw5_h)) / v(vddh)
+let isink = -i(vkeep)
+let offset = v(n) - v(r)
 set wr_singlescale
 set wr_vecnames
-tran 10n 46.4u 8u 20n uic
-let code = (v(b0) + 2 * v(b1) + 4 * v(b2) + 8 * v(b3) + 16 * v(b4) + 32 * v(b5)) / v(vddl)
-let isink = i(vkeep_meter)
-wrdata dnl.txt code isink
+wrdata dnl.txt code isink offset
 .endc
 .end

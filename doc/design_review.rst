@@ -52,8 +52,11 @@ the key of its open item in ``signoff/pending`` is given instead.
    * - R6
      - medium
      - A stability bench of the OTA and DAC alone would hide the bias spread and never show the replica loop.
-     - The bench runs on stim_analog with probes at the cascode gate and at X, codes 1, 8 and 63, S on the keep switch
-       and in stim, and prints the worst of both loops.
+     - The bench runs bias_gen, sink_ota and dac_core as stim_analog wires them, so the biases are the real ones at
+       each corner, with probes at the cascode gate and at X, codes 1, 8 and 63, S on the keep switch and in stim, and
+       prints the worst of both loops. The level shifters, the clamp and the bridge's gate logic are left out, because
+       their latches give stim_analog no operating point. The bridge's switch devices are copied into the bench with
+       their gates driven at the levels their drivers hold.
      - ``phase_margin`` row of the ``stability`` bench, every corner.
    * - R7
      - medium

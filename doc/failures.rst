@@ -45,3 +45,30 @@ Bias start-up only in a transient
    the zero-current state and left X at the top of the 50 MOhm reference source. A weak pull-up held off by the core's
    own gate now drives the kick, which breaks the zero state in DC as well. It costs 0.5 uA at tt, and the start-up
    overshoot fell from 1.7 to 1.06 times.
+
+Linearity read before the codes settled
+   The transient staircase of the dnl bench gave 0.83 LSB at slow_cold, always at the code 0 to 1 step. At code 0 the
+   OTA drives the cascode gate low, and at code 1 the loop needs longer than the 0.6 us step, so code 1 read 0.66 uA
+   against 2 uA. The bench also cost over two CPU-minutes a sample. It is now a DC sweep of the 64 codes on bias_gen,
+   sink_ota and dac_core, and the measure fails on a missing, repeated or unregulated code.
+
+Level-shifter delay timed the clamp
+   Every mismatch sample of the level-shifter bench read 103 to 120 ns at slow_cold and 3.6 V. The bank switched 50 ns
+   after VDDH was up, while vddl_clamp still held every shifter, so the figure was the clamp's release. The bench now
+   holds the bank with its loads alone, switches it only after the clamp has released, and the measure fails if
+   ``ok`` is low at an input edge. The shifters' slowest edge is about 5 ns.
+
+No operating point for the loop-gain runs
+   The stability bench on stim_analog found no operating point, because the level shifters, the clamp's hysteresis and
+   the bridge's interlocks are latches, and three of its runs reached the 30-minute limit. The bench now runs
+   bias_gen, sink_ota and dac_core with copies of the bridge's switch devices driven from sources.
+
+Second release stopped the transient
+   The code_path bench stopped with "timestep too small" a few ns after its second release of PD, at the run level
+   shifter. After a pulse and a power-down, nodes with no DC path had been pushed outside the rails by the channel
+   charge of devices that power-down turned off. The inner nodes of the bias generator's start-up pull-up sat at
+   about 3.6 V, because its three stacked devices were switched off by their gates, and the inner nodes of every unit
+   stack at about -0.22 V. The pull-up's switch is now a short device at the bottom of its stack, so the long devices
+   hold their inner nodes on VDDH, and the bench runs through. Lifting G to VDDH in power-down also let the run
+   through, but it drew 246 uA from VDDH through the follower at fast_hot, so it was not kept. The unit stack nodes
+   still float in power-down.

@@ -3,7 +3,7 @@ import numpy as np
 from measure.waves import MeasureError, main, read_table, run_folder
 
 CODES = 64
-SETTLED_SHARE = 0.2
+REGULATED_V = 0.02  # n stays within the OTA offset, a few mV, of r while the loop holds
 
 
 def dnl_figures(codes, current):
@@ -22,27 +22,30 @@ def dnl_figures(codes, current):
             "fs_ua": current[-1] * 1e6, "lsb_ua": lsb * 1e6, "zero_na": current[0] * 1e9}
 
 
-def settled_codes(t, code, current):
-    """Each code of a staircase and its mean current over the last fifth of its step."""
-    t, current = np.asarray(t, float), np.asarray(current, float)
-    level = np.rint(np.asarray(code, float)).astype(int)
-    steps = np.flatnonzero(np.diff(level)) + 1
-    starts, stops = np.r_[0, steps], np.r_[steps, len(t)]
-    codes, means = [], []
-    for start, stop in zip(starts, stops):
-        begin, end = t[start], t[stop - 1]
-        window = (t >= end - SETTLED_SHARE * (end - begin)) & (t <= end)
-        if window.sum() < 2:
-            continue
-        codes.append(level[start])
-        means.append(np.trapezoid(current[window], t[window]) / (t[window][-1] - t[window][0]))
-    return np.array(codes), np.array(means)
+def code_table(code, current, offset):
+    """Codes in order and their sink currents, from a table that must hold each code once, regulated."""
+    code, current, offset = (np.asarray(column, float) for column in (code, current, offset))
+    level = np.rint(code)
+    if np.any(np.abs(code - level) > 0.05):
+        raise MeasureError(f"code {code[np.argmax(np.abs(code - level))]:g} is not whole, a switch gate is off its rail")
+    level = level.astype(int)
+    values, counts = np.unique(level, return_counts=True)
+    if np.any(counts > 1):
+        raise MeasureError(f"code {values[counts > 1][0]} appears {counts[counts > 1][0]} times")
+    missing = sorted(set(range(CODES)) - set(values.tolist()))
+    if missing:
+        raise MeasureError(f"{len(missing)} codes missing, first {missing[0]}")
+    loose = np.abs(offset) > REGULATED_V
+    if np.any(loose):
+        first = np.flatnonzero(loose)[0]
+        raise MeasureError(f"code {level[first]} is not regulated: n is {offset[first] * 1e3:.3g} mV from r")
+    order = np.argsort(level)
+    return level[order], current[order]
 
 
 def run():
-    table = read_table(run_folder() / "dnl.txt", ["time", "code", "isink"])
-    codes, current = settled_codes(table["time"], table["code"], table["isink"])
-    return dnl_figures(codes, current)
+    table = read_table(run_folder() / "dnl.txt", ["code", "isink", "offset"])
+    return dnl_figures(*code_table(table["code"], table["isink"], table["offset"]))
 
 
 if __name__ == "__main__":

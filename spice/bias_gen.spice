@@ -28,10 +28,12 @@ xo2c ibias_ota vnc o2 vss sg13_hv_nmos w=20u l=1u ng=2 ; twice n3
 
 * start-up
 * kick is held high by a weak pull-up and pulled low once vn is up, so the zero-current state
-* is broken in the operating point as well as in a transient
-xs_pull1 pull_1 run_b vddh vddh sg13_hv_pmos w=0.3u l=20u ; weak, about 0.3 uA while running
-xs_pull2 pull_2 run_b pull_1 vddh sg13_hv_pmos w=0.3u l=20u ; stacked for length
-xs_pull3 kick run_b pull_2 vddh sg13_hv_pmos w=0.3u l=20u ; stacked for length
+* is broken in the operating point as well as in a transient. the pull-up's switch sits at the
+* bottom of the stack, so the inner nodes stay on vddh in power-down instead of floating.
+xs_pull1 pull_1 vss vddh vddh sg13_hv_pmos w=0.3u l=20u ; weak, about 0.3 uA while running
+xs_pull2 pull_2 vss pull_1 vddh sg13_hv_pmos w=0.3u l=20u ; stacked for length
+xs_pull3 pull_3 vss pull_2 vddh sg13_hv_pmos w=0.3u l=20u ; stacked for length
+xs_pull_on kick run_b pull_3 vddh sg13_hv_pmos w=0.3u l=0.45u ; switch only
 xs_kick vpc kick sm vss sg13_hv_nmos w=0.5u l=10u ; weak, limits the start overshoot
 xs_en sm run vn vss sg13_hv_nmos w=1u l=0.45u ; blocks the kick path in power-down
 xs_done kick vn vss vss sg13_hv_nmos w=20u l=1u ng=2 ; overpowers the pull-up once vn is up

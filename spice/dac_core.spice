@@ -19,7 +19,7 @@ xtrack track vss vss rppd w=0.5u l=72u b=3 ; about 150 kohm
 xvcr_off vcr run_b vss vss sg13_hv_nmos w=1u l=0.45u ; switch only
 
 * replica
-xrep_cas x vcr r vss sg13_hv_nmos w=8u l=1u ng=4 ; low saturation voltage at 8 uA with x near 0.6 V
+xrep_cas x vcr r vss sg13_hv_nmos w=8u l=1u ng=4 ; low saturation voltage at 8 uA with x near 0.75 V at tt
 xrep0 r g vddh vss dac_unit
 xrep1 r g vddh vss dac_unit
 xrep2 r g vddh vss dac_unit

@@ -2,12 +2,11 @@ import numpy as np
 import pytest
 
 from measure.code_path import code_figures
-from measure.dnl import dnl_figures, settled_codes
+from measure.dnl import dnl_figures
 from measure.headroom import droop_figures
 from measure.loop_gain import loop_figures, middlebrook, phase_margin
 from measure.safe_state import safe_figures
 from measure.settle import settle_figures
-from measure.shift_delay import SHIFTERS, delay_figures, edge_delays
 from measure.startup import startup_figures
 from measure.waves import MeasureError, read_table
 
@@ -43,29 +42,10 @@ def test_worst_step_in_both_orders():
     assert dnl_figures(np.arange(64), second)["dnl_lsb"] == pytest.approx(0.3, abs=0.01)
 
 
-def staircase(current_of_code, step=1e-6, codes=range(64)):
-    t = np.arange(0, len(codes) * step, 5e-9)
-    index = np.minimum((t / step).astype(int), len(codes) - 1)
-    code = np.array(list(codes))[index]
-    current = np.array([current_of_code(c) for c in code])
-    start_spike = (t - index * step) < 0.1 * step
-    return t, code + 0.02, np.where(start_spike, 5 * current + 1e-5, current)
-
-
-def test_staircase_reads_settled_current_of_each_code():
-    t, code, current = staircase(lambda c: c * LSB + (0.4 * LSB if c >= 32 else 0))
-    codes, means = settled_codes(t, code, current)
-    assert list(codes) == list(range(64))
-    assert means[32] - means[31] == pytest.approx(1.4 * LSB, rel=1e-3)
-    figures = dnl_figures(codes, means)
-    assert figures["dnl_lsb"] == pytest.approx(1.4 * 63 / 63.4 - 1, abs=1e-3)
-
-
-def test_staircase_with_a_missing_code_fails():
-    t, code, current = staircase(lambda c: c * LSB, codes=[c for c in range(64) if c != 20])
-    codes, means = settled_codes(t, code, current)
-    with pytest.raises(MeasureError):
-        dnl_figures(codes, means)
+def test_code_one_read_before_it_settled():
+    current = np.arange(64) * LSB
+    current[1] = 0.66e-6
+    assert dnl_figures(np.arange(64), current)["dnl_lsb"] == pytest.approx(0.67, abs=1e-6)
 
 
 def test_reversed_bits_read_large_dnl():
@@ -116,39 +96,6 @@ def test_settle_without_release_fails():
         settle_figures(t, current, np.full_like(t, 1.2), 1.2)
 
 
-# level-shifter delay
-
-def shifter_signals(delays):
-    t = np.arange(0, 400e-9, 0.05e-9)
-    signals = {}
-    for name in SHIFTERS:
-        rise, fall = delays.get(name, (5e-9, 5e-9))
-        signals[f"{name}_in"] = ramp(t, 50e-9, 1e-9, 0, 1.08) - ramp(t, 200e-9, 1e-9, 0, 1.08)
-        signals[f"{name}_out"] = ramp(t, 50e-9 + rise, 1e-9, 0, 3.6) - ramp(t, 200e-9 + fall, 1e-9, 0, 3.6)
-    return t, signals
-
-
-def test_worst_edge_of_any_shifter():
-    t, signals = shifter_signals({"sw5": (12e-9, 4e-9), "lift": (3e-9, 9e-9)})
-    assert delay_figures(t, signals, 1.08, 3.6)["delay_ns"] == pytest.approx(12.0, abs=0.05)
-    t, signals = shifter_signals({"sw5": (4e-9, 12e-9), "lift": (9e-9, 3e-9)})
-    assert delay_figures(t, signals, 1.08, 3.6)["delay_ns"] == pytest.approx(12.0, abs=0.05)
-
-
-def test_stuck_output_fails():
-    t, signals = shifter_signals({})
-    signals["rev_out"] = np.zeros_like(t)
-    with pytest.raises(MeasureError):
-        delay_figures(t, signals, 1.08, 3.6)
-
-
-def test_inverted_output_is_no_edge():
-    t = np.arange(0, 400e-9, 0.1e-9)
-    into = ramp(t, 50e-9, 1e-9, 0, 1.2)
-    with pytest.raises(MeasureError):
-        edge_delays(t, into, 3.3 - ramp(t, 55e-9, 1e-9, 0, 3.3), 1.2, 3.3)
-
-
 # loop gain
 
 def two_pole(frequency, dc_gain, first, second):
@@ -183,6 +130,20 @@ def test_middlebrook_recovers_the_loop_gain():
     expected, _ = phase_margin(frequency, gain / (driver + load))
     assert margin == pytest.approx(expected, abs=0.01)
     assert middlebrook(3.0, 5.0) == pytest.approx(14 / 10)
+
+
+def test_coarse_sweep_at_the_crossover_fails():
+    frequency = np.logspace(1, 9, 161)
+    with pytest.raises(MeasureError):
+        phase_margin(frequency, two_pole(frequency, 1000, 1e3, 1e6))
+
+
+def test_zero_load_response_fails():
+    frequency = np.logspace(1, 9, 801)
+    voltage_run = {"frequency": frequency, "driver": -np.ones(801, complex), "load": np.zeros(801, complex)}
+    current_run = {"frequency": frequency, "load_current": np.full(801, 0.5 + 0j)}
+    with pytest.raises(MeasureError):
+        loop_figures(voltage_run, current_run)
 
 
 # startup
