@@ -1,14 +1,16 @@
 * the site's level-shifter bank switching into its own loads, both edges
 
-.param rise_at = 1u
-.param fall_at = 1.04u
+.param rise_at = 3u
+.param fall_at = 3.04u
 
 * supplies
+* vddh rises over 1 us, because a 100 ns ramp left some mismatch samples with the clamp's
+* pull-up stack stopping the transient near 150 ns
 vlow vddl 0 pwl(0 0 20n {vddl})
-vhigh vddh 0 pwl(0 0 20n 0 120n {vdd})
+vhigh vddh 0 pwl(0 0 20n 0 1.02u {vdd})
 
 * inputs
-* the bank waits until 1 us because vddl_clamp holds it until about 230 ns at slow_cold and
+* the bank waits until 3 us because vddl_clamp holds it until about 0.92 us at slow_cold and
 * 3.6 V. every input switches at once, pd inverted so that run_l moves with the rest.
 vbank bank 0 pwl(0 0 {rise_at} 0 {rise_at + 1n} {vddl} {fall_at} {vddl} {fall_at + 1n} 0)
 vpd pd_src 0 pwl(0 {vddl} {rise_at} {vddl} {rise_at + 1n} 0 {fall_at} 0 {fall_at + 1n} {vddl})
@@ -95,7 +97,7 @@ set wr_singlescale
 set wr_vecnames
 * stop 40 ns after fall_at. the step control takes steps of 5 to 65 ps across the edges,
 * so tmax only sets the pace of the wait for the clamp.
-tran 0.1n 1.08u 0 10n uic
+tran 0.1n 3.08u 0 10n uic
 let ok = v(ok)
 let sw0_in = v(sw0)
 let sw1_in = v(sw1)

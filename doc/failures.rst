@@ -56,7 +56,9 @@ Level-shifter delay timed the clamp
    Every mismatch sample of the level-shifter bench read 103 to 120 ns at slow_cold and 3.6 V. The bank switched 50 ns
    after VDDH was up, while vddl_clamp still held every shifter, so the figure was the clamp's release. The bench now
    holds the bank with its loads alone, switches it only after the clamp has released, and the measure fails if
-   ``ok`` is low at an input edge. The shifters' slowest edge is about 5 ns.
+   ``ok`` is low at an input edge. The shifters' slowest edge is about 5 ns. With VDDH ramped in 100 ns, three of the
+   hundred samples then stopped with "timestep too small" near 150 ns, in the clamp's long pull-up stack while the
+   clamp was still releasing. VDDH now rises over 1 us, as in the other benches, and every sample runs.
 
 No operating point for the loop-gain runs
    The stability bench on stim_analog found no operating point, because the level shifters, the clamp's hysteresis and

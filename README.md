@@ -20,20 +20,32 @@ vigil_stim_driver is a hard macro for IHP SG13G2: one 3.3 V biphasic current-dri
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) at tt (3.3 V, 1.2 V, 27 C), from `signoff sim signoff/stim_driver.toml BENCH --corner tt` on the committed sources. The other corners and the rows still open are listed in `signoff/pending`, which CI prints.
+Every figure below is from the schematic, because no block is drawn yet, and from the whole sign-off run of CI (`.ci/run`, which calls `signoff run signoff/stim_driver.toml`) on a clean clone of the sources that carry this table, on 2026-12-23. Each figure is the worst over the corners and mismatch samples that its row names. Rows, parts and faults still open are listed in `signoff/pending`, which CI prints.
 
-| row | limit | figure at tt | bench run |
-|---|---|---|---|
-| pulse_typical | 2 % at most | 0.03 % (stim 126.09 uA, reversal 126.10 uA, delay 8.0007 us) | pulse |
-| net_charge | 0.5 % at most | 0.047 % | pulse |
-| residual_charge | 0.1 % at most | 0.033 % | pulse |
-| overhead_power | 220 uW at most | 150 uW | pulse |
-| settle | 5 us at most | 1.64 us | settle |
-| iref_headroom (project row) | 0.3 V at least | 1.94 V | settle |
-| headroom | 2 % at most (slow_cold) | 0.014 % at tt | headroom |
-| startup | 3 us at most | 7.7 us, missed | startup |
-| dnl | 0.5 LSB at most | 0.0002 LSB without mismatch, full scale 125.79 uA | dnl, --samples 0 |
-| phase_margin | 60 degrees at least | no value yet (operating point) | stability |
+| row | limit | worst figure | where | bench |
+|---|---|---|---|---|
+| pulse_typical | 2 % at most | 0.029 % | tt | pulse |
+| pulse | 5 % at most | 0.038 % | fast_hot | pulse |
+| dnl | 0.5 LSB at most | 0.066 LSB | fast_hot, sample 11 of 40 | dnl |
+| fs_sigma | 1 % at most | 0.94 % | slow_cold, 40 samples (0.76 % at tt, 0.57 % at fast_hot) | dnl |
+| net_charge | 0.5 % at most | 0.066 % | fast_hot | pulse |
+| residual_charge (stretch) | 0.1 % at most | 0.046 % | fast_hot | pulse |
+| headroom | 2 % at most | 0.011 % | slow_cold | headroom |
+| settle | 5 us at most | 2.35 us | slow_cold | settle |
+| level_shift | 20 ns at most | 4.71 ns | slow_cold, VDDH 3.6 V, 100 samples | level_shifter |
+| overhead_power | 220 uW at most | 151.8 uW | tt | pulse |
+| pd_current (stretch) | 50 nA at most | 248.8 nA, missed | fast_hot | power_down |
+| phase_margin | 60 degrees at least | 79.8 degrees | fast_hot | stability |
+| startup | 3 us at most | 1.65 us | slow_cold | startup |
+| model_agreement, logic_bench, logic_reset, setup_slack, hold_slack, flow_violations | | not built | | |
+| safe_vddl_hold (project) | 1 % at most | 0 % | tt | safe_vddl_hold |
+| safe_vddl_ramp (project) | 1 % at most | 0 % | tt | safe_vddl_ramp |
+| safe_pd (project) | 1 % at most | 0 % | tt | safe_pd |
+| safe_en_low (project) | 1 % at most | 4e-10 % | tt | safe_en_low |
+| code_path (project) | 0.5 LSB at most | 0.060 LSB | tt | code_path |
+| iref_headroom (project) | 0.3 V at least | 1.07 V | slow_cold | settle |
+
+The dnl and fs_sigma rows name the extracted core, which is not drawn yet, so their figures stand on the schematic only. The startup bench times the total VDDH current at code 0, not the bias generator's own outputs. The pd_current figure leaves out the sequencer's leakage, because the sequencer runs in d_cosim.
 
 ## Commands
 
@@ -79,11 +91,23 @@ Each bottom switch of the H-bridge is an NMOS with a PMOS in parallel, because a
 
 The sequencer is to get a VDDL header in power-down. Its rule is fixed now: an always-powered arm latch is set by PD high and cleared by the clamp's reset, and the switched logic is reset each time the header turns on, so a release after power-down arms the sequence and a VDDL recovery with PD low does not.
 
-## CPU time at tt
+## CPU time
 
-| bench | CPU time |
-|---|---|
-| pulse | 6 min 40 s |
-| settle | 21 s |
+The table gives the CPU time of each bench in the whole run that gave the results above. Each run is one ngspice thread, so its time is taken from the file times of its run folder, on an 8-core machine running eight at once. A run's time is given at tt, or at the one corner where the bench runs. The whole `.ci/run` took 18 min 49 s of wall time, and it stays within the 200 CPU-minutes that a 2-core machine can give it in under two hours.
 
-The other benches have not yet been timed on the whole site.
+| bench | what it simulates | runs | CPU time a run | CPU minutes in all |
+|---|---|---|---|---|
+| code_path | stim_driver, codes 1 and 11 from the pins | 1 | 11 min 40 s | 11.7 |
+| dnl | DC sweep of 64 codes on bias_gen, sink_ota and dac_core | 120 | 4 s a sample | 8.2 |
+| headroom | stim_analog, WE swept through 0.6 V | 1 | 30 s at slow_cold (not run at tt) | 0.5 |
+| level_shifter | the shifter bank, its clamp and gate loads | 100 | 5 s a sample at slow_cold (not run at tt) | 8.9 |
+| power_down | stim_driver held in power-down | 1 | 1 min 27 s at fast_hot (not run at tt) | 1.5 |
+| pulse | stim_driver, one full-scale pulse | 3 | 6 min 33 s | 19.6 |
+| safe_en_low | stim_driver, EN low | 1 | 2 min 25 s | 2.4 |
+| safe_pd | stim_driver, PD in each phase | 1 | 13 min 39 s | 13.7 |
+| safe_vddl_hold | stim_driver, VDDL held at 0.8 V | 1 | 3 min 9 s | 3.2 |
+| safe_vddl_ramp | stim_driver, VDDL ramped to 0 and back | 1 | 3 min 55 s | 3.9 |
+| settle | stim_analog, release and steering together | 3 | 23 s | 1.2 |
+| stability | ac on bias_gen, sink_ota and dac_core, 12 cases | 3 | 28 s | 1.5 |
+| startup | stim_analog, VDDH ramp and release | 3 | 45 s | 2.3 |
+| whole run |  | 239 |  | 78.4 |
