@@ -93,21 +93,21 @@ The sequencer is to get a VDDL header in power-down. Its rule is fixed now: an a
 
 ## CPU time
 
-The table gives the CPU time of each bench in the whole run that gave the results above. Each run is one ngspice thread, so its time is taken from the file times of its run folder, on an 8-core machine running eight at once. A run's time is given at tt, or at the one corner where the bench runs. The whole `.ci/run` took 18 min 49 s of wall time, and it stays within the 200 CPU-minutes that a 2-core machine can give it in under two hours.
+The table gives the CPU time of each bench in the whole run that gave the results above. Each run is one ngspice thread, so its time is taken from the file times of its run folder, on an 8-core machine running eight at once. A run's time is given at tt, or at the one corner where the bench runs. The whole `.ci/run` took 18 min 19 s of wall time, and it stays within the 200 CPU-minutes that a 2-core machine can give it in under two hours.
 
 | bench | what it simulates | runs | CPU time a run | CPU minutes in all |
 |---|---|---|---|---|
-| code_path | stim_driver, codes 1 and 11 from the pins | 1 | 11 min 40 s | 11.7 |
-| dnl | DC sweep of 64 codes on bias_gen, sink_ota and dac_core | 120 | 4 s a sample | 8.2 |
-| headroom | stim_analog, WE swept through 0.6 V | 1 | 30 s at slow_cold (not run at tt) | 0.5 |
+| code_path | stim_driver, codes 1 and 11 from the pins | 1 | 11 min 7 s | 11.1 |
+| dnl | DC sweep of 64 codes on bias_gen, sink_ota and dac_core | 120 | 4 s a sample | 7.1 |
+| headroom | stim_analog, WE swept through 0.6 V | 1 | 27 s at slow_cold (not run at tt) | 0.5 |
 | level_shifter | the shifter bank, its clamp and gate loads | 100 | 5 s a sample at slow_cold (not run at tt) | 8.9 |
-| power_down | stim_driver held in power-down | 1 | 1 min 27 s at fast_hot (not run at tt) | 1.5 |
-| pulse | stim_driver, one full-scale pulse | 3 | 6 min 33 s | 19.6 |
-| safe_en_low | stim_driver, EN low | 1 | 2 min 25 s | 2.4 |
-| safe_pd | stim_driver, PD in each phase | 1 | 13 min 39 s | 13.7 |
-| safe_vddl_hold | stim_driver, VDDL held at 0.8 V | 1 | 3 min 9 s | 3.2 |
-| safe_vddl_ramp | stim_driver, VDDL ramped to 0 and back | 1 | 3 min 55 s | 3.9 |
-| settle | stim_analog, release and steering together | 3 | 23 s | 1.2 |
-| stability | ac on bias_gen, sink_ota and dac_core, 12 cases | 3 | 28 s | 1.5 |
-| startup | stim_analog, VDDH ramp and release | 3 | 45 s | 2.3 |
-| whole run |  | 239 |  | 78.4 |
+| power_down | stim_driver held in power-down | 1 | 1 min 43 s at fast_hot (not run at tt) | 1.7 |
+| pulse | stim_driver, one full-scale pulse | 3 | 6 min 15 s | 18.4 |
+| safe_en_low | stim_driver, EN low | 1 | 2 min 34 s | 2.6 |
+| safe_pd | stim_driver, PD in each phase | 1 | 13 min 28 s | 13.5 |
+| safe_vddl_hold | stim_driver, VDDL held at 0.8 V | 1 | 3 min 13 s | 3.2 |
+| safe_vddl_ramp | stim_driver, VDDL ramped to 0 and back | 1 | 4 min 7 s | 4.1 |
+| settle | stim_analog, release and steering together | 3 | 19 s | 1.0 |
+| stability | ac on bias_gen, sink_ota and dac_core, 12 cases | 3 | 29 s | 1.5 |
+| startup | stim_analog, VDDH ramp and release | 3 | 49 s | 2.4 |
+| whole run |  | 239 |  | 76.0 |
