@@ -1,4 +1,4 @@
-* codes 1 and 11 (001011) from the CODE pins to the electrodes, one pulse each
+* codes 1 and 11 (001011) from the CODE pins to the electrodes, one pulse each, cut by PD after its reversal phase
 .include ../spice/stim_driver.spice
 .include parts.sp
 
@@ -8,11 +8,11 @@ xref iref_src vddh reference_mirror
 viref iref_src iref 0
 
 vclk clk 0 pulse(0 {vddl} 0.5u 1n 1n 0.499u 1u)
-vpd pd 0 pwl(0 {vddl} 5.505u {vddl} 5.506u 0 95.505u 0 95.506u {vddl} 100.505u {vddl} 100.506u 0)
+vpd pd 0 pwl(0 {vddl} 5.505u {vddl} 5.506u 0 75.505u 0 75.506u {vddl} 80.505u {vddl} 80.506u 0)
 ven en 0 {vddl}
 vhigh_bit high_bit 0 {vddl}
 vlow_bit low_bit 0 0
-vsecond second 0 pwl(0 0 97u 0 97.001u {vddl})
+vsecond second 0 pwl(0 0 77u 0 77.001u {vddl})
 xsite vddh vddl iref clk pd en low_bit low_bit second low_bit second high_bit busy we ce driven_site
 
 vload we_load we 0
@@ -23,7 +23,7 @@ xload we_load ce electrode_load
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 190u 0 20n uic
+tran 5n 150u 0 20n uic
 let iload = i(vload)
 let iref = i(viref)
 let pd = v(pd)

@@ -28,21 +28,23 @@ the key of its open item in ``signoff/pending`` is given instead.
        IREF drives G above VDDH.
      - IREF charges only X. A PMOS source follower inside the replica loop drives G, so its offset is common to
        replica and array. X is pulled low and IREF shunted in power-down. Units are stacks of devices of L 10 um at most.
-     - ``settle`` bench prints ``x_peak_v`` and ``g_peak_v``, every corner; replica loop cases ``loop_x_*`` of the
-       ``stability`` bench. On the extracted core: ``stim_driver:spec:settle/extracted``.
+     - ``settle`` bench prints ``x_peak_v`` and ``g_peak_v``, every corner, on the extracted core; replica loop cases
+       ``loop_x_*`` of the ``stability`` bench.
    * - R3
      - high
      - VDDL sagging to 0.8 V during stim leaves the level shifters unable to flip while a 0.6 V detector does not trip,
        so the bridge stays on.
      - The clamp's detector is a scaled copy of the shifters' pull-down and trips below 1.08 V. Its output reads safe
        while unpowered, and every latch powers up safe.
-     - Project rows ``safe_vddl_hold`` and ``safe_vddl_ramp`` at tt. The extreme corners and the VDDH ramp with VDDL
-       absent: ``safe_state_corners``.
+     - Project rows ``safe_vddl_hold``, ``safe_vddl_ramp`` and ``safe_vddh_ramp`` (10 us VDDH ramp with VDDL absent),
+       every corner; the clamp's own trip rows ``clamp_rise_margin``, ``clamp_fall_margin`` and
+       ``clamp_rise_margin_high_vddh`` of the ``clamp_trip`` bench, the last still missed at VDDH 3.6 V.
    * - R4
      - medium
      - The wake-up budget had no time for the OTA to slew the cascode gate, and left out the release latency.
      - PD release acts at once on bias, OTA and replica loop, and the OTA slews at 1.5 V/us at least.
-     - ``settle`` bench, release and steering applied together, prints ``cg_peak_v``, every corner.
+     - ``settle`` bench, release and steering applied together, prints ``cg_peak_v``, every corner. The OTA slews at
+       1.33 to 1.40 V/us at slow_cold, below its budget: ``ota_slew_slow_cold``.
    * - R5
      - medium
      - 2 pF electrode pins hold 6.1 pC at fast_hot, which breaks the net-charge target and the residual-charge row.
@@ -76,7 +78,7 @@ the key of its open item in ``signoff/pending`` is given instead.
      - medium
      - A VDDL drop during stim with PD held low releases the reset, and the next edge starts an unrequested pulse.
      - After reset the sequencer is disarmed until it samples PD high.
-     - Project row ``safe_vddl_ramp`` (VDDL back with PD held low), tt. The logic-bench case:
+     - Project row ``safe_vddl_ramp`` (VDDL back with PD held low), every corner. The logic-bench case:
        ``stim_driver:spec:logic_bench``.
    * - R10
      - medium
@@ -89,7 +91,8 @@ the key of its open item in ``signoff/pending`` is given instead.
      - medium
      - Planted faults caught by dnl or pulse add 20 minutes to CI.
      - Each fault is aimed at a cheap check.
-     - CPU time of each bench in the README; the faults themselves: ``faults``.
+     - CPU time of each bench in the README. The circuit fault ``small_compensation_cap`` is caught by the
+       ``stability`` bench and the layout fault ``replica_on_array_bus`` by LVS of dac_core.
    * - S1
      - high
      - The VDDL header removes the sequencer's supply in power-down, so it wakes in an unknown state and can never have
@@ -103,7 +106,7 @@ the key of its open item in ``signoff/pending`` is given instead.
        delivers 64 uA.
      - A bench drives codes 1 and 11 from the CODE pins and checks both phases against 2 uA a step. The reversal was
        real: ngspice hands a d_cosim vector to Verilog most significant bit first.
-     - Project row ``code_path`` at tt.
+     - Project row ``code_path``, every corner.
    * - S3
      - medium
      - IREF has no headroom budget, and an ideal bench source never runs out of it.
@@ -113,6 +116,6 @@ the key of its open item in ``signoff/pending`` is given instead.
    * - S4
      - medium
      - Bus resistance is said to set the DNL, but a capacitance-only extraction leaves it out.
-     - Not built yet, because the core is not drawn. Bus segments calculated from the drawn geometry are to be added
-       to a copy of the extracted netlist, with its DNL and full scale held as project rows.
-     - ``bus_resistance_case``.
+     - The layout script writes every segment of the vss, n and r buses from the drawn geometry, and a generator
+       splits each unit's terminals onto its own bus nodes in a copy of the extraction.
+     - Project rows ``bus_dnl``, ``bus_fs_error_typical`` and ``bus_fs_error`` of the ``dnl_bus`` bench, every corner.

@@ -74,3 +74,83 @@ Second release stopped the transient
    hold their inner nodes on VDDH, and the bench runs through. Lifting G to VDDH in power-down also let the run
    through, but it drew 246 uA from VDDH through the follower at fast_hot, so it was not kept. The unit stack nodes
    still float in power-down.
+
+Start-up timed on the supply current
+   The startup bench timed the whole VDDH current to 1% at code 0, so its figure mixed the bias with the open sink
+   loop and the tail of the clamp's reset timer, and it read 1.3 to 1.7 us. It never looked at the bias generator's
+   outputs, and its 100 us VDDH ramp let everything settle before the ramp ended. The bench now ramps VDDH in 10 us
+   and times the drain currents of both bias outputs and the OTA's tail, each to 1% of its own final value, after
+   the ramp and after the release. The follower's source, a mirror of the dac_core bias output, is not probed,
+   because the extracted core's devices carry no schematic names.
+
+NWell too tight around the drawn core's well taps
+   The first drawn dac_core failed NW.e1 in both PMOS rows. An NWell tie inside ThickGateOx needs 0.62 um of NWell
+   around it, and the rows' NWell ended 0.3 um past the ntap strip. The NWell and the ThickGateOx of those rows now
+   end 0.7 um past the strip.
+
+Bulk via off the end of a tap strip
+   The same run failed V1.c1 at the drain of every dummy unit in the first column. A dummy's drain is on VSS, so its
+   stub took a Via1 down to the row's ptap strip, and that via sat at the strip's left end, where the ptap's Metal1
+   starts 0.16 um in from its Activ. Every tap strip now runs 0.6 um past both ends of its row.
+
+Via arrays in the cap leads too dense
+   V2.b1, V3.b1 and V4.b1 failed in the 4 by 4 via arrays that take the MIM cap's plates down to Metal2. Arrays of more
+   than three rows and three columns need 0.29 um between vias, against 0.22 um for smaller ones. The layout script
+   spaces every via array at 0.29 um.
+
+Drawn core out of date with the schematic
+   LVS of dac_core failed after xvcr_diode went to 4 um, xtrack to 90 um a leg and xrep_cas to 16 um in 8 fingers,
+   because the layout script still drew the old sizes. Its size table was updated to the schematic and the core
+   matched again. The script now warns when its table and the schematic differ.
+
+Clamp tripped above 1.08 V at 3.6 V
+   The clamp trip bench, which ramps VDDL at 20 mV/us, reads a rising trip of 1.109 to 1.120 V at ss, -10 C and
+   VDDH 3.6 V over five samples, against 1.015 to 1.026 V at 3.0 V, and the clamp draws 63 to 65 nA at fast_hot
+   against its 20 nA budget. Its pull-up has its gate on VDDL, so its current grows with the square of VDDH less VDDL,
+   and the detector NMOS works well above threshold, where a doubled current moves the trip by about 100 mV. The
+   slow pull-up also lets the trip lag the ramp. Two redesigns were tried and neither was kept, so the clamp is still
+   the first cut and the rows clamp_rise_margin_high_vddh and clamp_current stand in signoff/pending.
+
+Long pull-up too slow for the clamp
+   A 20 nA budget needs about 800 um of pull-up channel at this overdrive. With that stack the clamp took 2.5 us to
+   react to VDDL falling from 1.2 V to 0.8 V, the rising trip read 170 mV above the falling one on a 20 mV/us ramp, and
+   ok reached 1.9 V while VDDH came up with VDDL absent, because the 1.2 pF of gate on VDDL moves charge into the sense
+   node whenever VDDL moves. It was not kept.
+
+Clamp detector on VDDL
+   A detector on VDDL alone (a long LV PMOS stack against the HV NMOS copy of the shifter pull-down, driving a latch on
+   VDDH switched from both sides) kept the rising trip at least 58 mV below 1.08 V at every corner, including VDDH
+   3.6 V at slow_cold, and drew almost nothing from VDDH. It was not kept, for three reasons. It drew 61 to 77 nA
+   from VDDL at fast_hot, more than the first cut's total. A latch that is set from VDDL holds ok high if VDDL
+   collapses faster than the detector can flip it, so the site would no longer fall safe on a sudden loss of VDDL.
+   One slow_cold sample of the trip bench stopped with "timestep too small" near the falling trip.
+
+Reset hold under 1 us at fast_hot
+   The clamp release bench reads a reset hold of 0.92 us at fast_hot, 1.02 us at tt and 1.26 us at slow_cold from
+   VDDL good to rst_b, against the 1 us that the sequencer's reset needs. A longer timer delays the sequencer's first
+   edge, and the site benches release PD 3.5 us after VDDL is up, which at slow_cold leaves 0.3 us. The timer
+   is unchanged, and clamp_reset_hold stands in signoff/pending until the benches' power-up sequence is revised with it.
+
+Fold sinks off their current after lengthening
+   With the fold sinks at 8/8 for matching and the vbn diode still at 1/4, the sinks carried 3.97 uA against 3.77 uA
+   and the top mirror 2.09 uA, because the diode no longer had the sinks' length. At 2/8 the sinks still read 3.90 uA
+   at tt. The diode and ``xvcp_sink`` are now 2.05/8, which gives 3.79 uA in the sinks and 1.91 uA in the mirror.
+
+Replica cascode out of saturation at fast_hot
+   Lengthening ``xtrack`` to 100 um a leg put R at 0.31 V at slow_cold, but at fast_hot X fell to 0.16 V above R,
+   against 0.18 V of saturation voltage for ``xrep_cas``. A higher R lets G, and with it X, sit lower. ``xtrack`` is now
+   90 um a leg and ``xrep_cas`` twice as wide, which leaves 0.22 V against 0.16 V.
+
+Code 0 without an operating point on the bus netlist
+   The dnl_bus bench, on the extracted core with its drawn bus resistances, stopped at code 0 at slow_cold, nominal
+   and in three of five mismatch samples, because gmin and source stepping found no operating point there. With every
+   unit off, n is held by a few fA of leakage, and from a cold start the loop does not converge. Raising itl1 to 400
+   and the stepping counts to 50 did not help. The sweep now runs down from code 63, so code 0 starts from the
+   solution at code 1, and itl2 is 1000, because two samples still needed more than 200 iterations at that point.
+
+Opposite spike read as the reversal
+   At ss, -10 C, VDDH 3.6 V and VDDL 1.32 V (a crossing run) the pulse measure read 100% although the pulse was
+   whole. At the stim edge the electrode current swings to -69 uA for about a nanosecond while the bridge's pin
+   capacitances charge, and the measure took that first crossing of minus half scale as the start of the reversal.
+   The reversal now starts at the first such crossing after the stim phase has ended, and a reversal phase placed
+   before stim still reads as current outside the phases.

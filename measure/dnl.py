@@ -1,5 +1,8 @@
+import argparse
+
 import numpy as np
 
+from measure.pulse import FULL_SCALE_PER_IREF
 from measure.waves import MeasureError, main, read_table, run_folder
 
 CODES = 64
@@ -43,9 +46,23 @@ def code_table(code, current, offset):
     return level[order], current[order]
 
 
+def fs_error(full_scale, iref):
+    """Full-scale current against 126/8 of the IREF pin current, in percent."""
+    if not iref > 0:
+        raise MeasureError(f"IREF pin current {iref:g} A is not positive")
+    return abs(full_scale / (FULL_SCALE_PER_IREF * iref) - 1) * 100
+
+
 def run():
-    table = read_table(run_folder() / "dnl.txt", ["code", "isink", "offset"])
-    return dnl_figures(*code_table(table["code"], table["isink"], table["offset"]))
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--iref", action="store_true", help="also the full-scale error against the iref column")
+    with_iref = parser.parse_args().iref
+    table = read_table(run_folder() / "dnl.txt", ["code", "isink", "offset"] + ["iref"] * with_iref)
+    figures = dnl_figures(*code_table(table["code"], table["isink"], table["offset"]))
+    if with_iref:
+        full = np.rint(table["code"]) == CODES - 1
+        figures["fs_error_pct"] = fs_error(table["isink"][full][0], table["iref"][full][0])
+    return figures
 
 
 if __name__ == "__main__":

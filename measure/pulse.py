@@ -24,17 +24,20 @@ def phase_edges(t, current, full_scale, release):
     rev_on, rev_off = crossings(t, current, -half, -1), crossings(t, current, -half, +1)
     if not (len(stim_on) and len(stim_off) and len(rev_on) and len(rev_off)):
         return None
-    if rev_on[0] < stim_on[0]:
+    if rev_on[0] < stim_on[0] - GUARD:
         return None
-    # a switching transient can recross half scale just after an edge, so a phase ends only
-    # outside the guard interval that the outside-current check also leaves out
-    edges = [stim_on[0], stim_off[stim_off > stim_on[0] + GUARD], rev_on[0], rev_off[rev_off > rev_on[0] + GUARD]]
-    if not len(edges[1]) or not len(edges[3]):
+    # a switching transient can cross half scale either way just after an edge, so a phase ends,
+    # and the reversal begins, only outside the guard interval that the outside-current check also leaves out
+    stim_end = stim_off[stim_off > stim_on[0] + GUARD]
+    if not len(stim_end):
         return None
-    edges[1], edges[3] = edges[1][0], edges[3][0]
-    if not edges[0] < edges[1] < edges[2] < edges[3]:
+    rev_start = rev_on[rev_on > stim_end[0]]
+    if not len(rev_start):
         return None
-    return edges
+    rev_end = rev_off[rev_off > rev_start[0] + GUARD]
+    if not len(rev_end):
+        return None
+    return [stim_on[0], stim_end[0], rev_start[0], rev_end[0]]
 
 
 def pulse_figures(t, current, iref, pd, we, ce, supply_high, supply_low, vddh, vddl):

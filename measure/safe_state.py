@@ -25,6 +25,10 @@ def forbidden_windows(t, pd, vddl_rail, vddl, rule):
         if not len(drops):
             raise MeasureError(f"VDDL never falls below {VDDL_GOOD} V")
         return [(drops[0] + REACTION, end)]
+    if rule == "vddl-absent":
+        if np.max(np.abs(vddl_rail)) > VDDL_GOOD / 2:
+            raise MeasureError(f"VDDL reaches {np.max(np.abs(vddl_rail)):.3g} V, so it is not absent")
+        return [(t[0], end)]
     if rule == "after-release":
         falls = crossings(t, pd, vddl / 2, -1)
         if not len(falls):
@@ -67,7 +71,7 @@ def safe_figures(t, current, iref, pd, vddl_rail, vddl, rule):
 
 def run():
     parser = argparse.ArgumentParser()
-    parser.add_argument("rule", choices=["pd-high", "vddl-low", "after-release"])
+    parser.add_argument("rule", choices=["pd-high", "vddl-low", "vddl-absent", "after-release"])
     rule = parser.parse_args().rule
     wave = read_table(run_folder() / "safe.txt", ["time", "iload", "iref", "pd", "vddl"])
     return safe_figures(wave["time"], wave["iload"], wave["iref"], wave["pd"], wave["vddl"], corner_value("vddl"), rule)

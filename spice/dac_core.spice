@@ -14,12 +14,12 @@ xvcr_src vcr ibias vddh vddh sg13_hv_pmos w=2u l=2u ng=2 ; 2 uA into the cascode
 
 * replica cascode gate
 * r sits at 2 uA times the rppd value, so it follows the bias_gen resistor
-xvcr_diode vcr vcr track vss sg13_hv_nmos w=2u l=1u ; quarter of the replica cascode at a quarter of iref
-xtrack track vss vss rppd w=0.5u l=72u b=3 ; about 150 kohm
+xvcr_diode vcr vcr track vss sg13_hv_nmos w=4u l=1u ; quarter of the replica cascode at a quarter of iref
+xtrack track vss vss rppd w=0.5u l=90u b=3 ; about 185 kohm, r near 0.29 V at slow_cold
 xvcr_off vcr run_b vss vss sg13_hv_nmos w=1u l=0.45u ; switch only
 
 * replica
-xrep_cas x vcr r vss sg13_hv_nmos w=8u l=1u ng=4 ; low saturation voltage at 8 uA with x near 0.75 V at tt
+xrep_cas x vcr r vss sg13_hv_nmos w=16u l=1u ng=8 ; low saturation voltage at 8 uA, x is only 0.22 V above r at fast_hot
 xrep0 r g vddh vss dac_unit
 xrep1 r g vddh vss dac_unit
 xrep2 r g vddh vss dac_unit
@@ -104,6 +104,55 @@ xdummy0 vss vss vss vss dac_unit
 xdummy1 vss vss vss vss dac_unit
 xdummy2 vss vss vss vss dac_unit
 xdummy3 vss vss vss vss dac_unit
+xdummy4 vss vss vss vss dac_unit
+xdummy5 vss vss vss vss dac_unit
+xdummy6 vss vss vss vss dac_unit
+xdummy7 vss vss vss vss dac_unit
+xdummy8 vss vss vss vss dac_unit
+xdummy9 vss vss vss vss dac_unit
+xdummy10 vss vss vss vss dac_unit
+xdummy11 vss vss vss vss dac_unit
+xdummy12 vss vss vss vss dac_unit
+xdummy13 vss vss vss vss dac_unit
+xdummy14 vss vss vss vss dac_unit
+xdummy15 vss vss vss vss dac_unit
+xdummy16 vss vss vss vss dac_unit
+xdummy17 vss vss vss vss dac_unit
+xdummy18 vss vss vss vss dac_unit
+xdummy19 vss vss vss vss dac_unit
+xdummy20 vss vss vss vss dac_unit
+xdummy21 vss vss vss vss dac_unit
+xdummy22 vss vss vss vss dac_unit
+xdummy23 vss vss vss vss dac_unit
+xdummy24 vss vss vss vss dac_unit
+xdummy25 vss vss vss vss dac_unit
+xdummy26 vss vss vss vss dac_unit
+xdummy27 vss vss vss vss dac_unit
+xdummy28 vss vss vss vss dac_unit
+xdummy29 vss vss vss vss dac_unit
+xdummy30 vss vss vss vss dac_unit
+xdummy31 vss vss vss vss dac_unit
+xdummy32 vss vss vss vss dac_unit
+xdummy33 vss vss vss vss dac_unit
+xdummy34 vss vss vss vss dac_unit
+xdummy35 vss vss vss vss dac_unit
+xdummy36 vss vss vss vss dac_unit
+xdummy37 vss vss vss vss dac_unit
+xdummy38 vss vss vss vss dac_unit
+xdummy39 vss vss vss vss dac_unit
+xdummy40 vss vss vss vss dac_unit
+xdummy41 vss vss vss vss dac_unit
+xdummy42 vss vss vss vss dac_unit
+xdummy43 vss vss vss vss dac_unit
+xdummy44 vss vss vss vss dac_unit
+xdummy45 vss vss vss vss dac_unit
+xdummy46 vss vss vss vss dac_unit
+xdummy47 vss vss vss vss dac_unit
+xdummy48 vss vss vss vss dac_unit
+xdummy49 vss vss vss vss dac_unit
+xdummy50 vss vss vss vss dac_unit
+xdummy51 vss vss vss vss dac_unit
+xdummy52 vss vss vss vss dac_unit
 
 * sink cascode
 xsink_cas s cgs n vss sg13_hv_nmos w=20u l=0.5u ng=4 ; 126 uA with the gate below 1.35 V at 150 mV vds

@@ -27,7 +27,8 @@ xdac sw0_h sw1_h sw2_h sw3_h sw4_h sw5_h x xf cgs s r n ibias_dac run run_b vddh
 * steering
 xbridge stim_h rev_h park_h lift_h run s keep we ce vddh vss h_bridge
 
-* estimated wire loads
+* estimated wire loads between blocks
+* the array's own buses n and r come from dac_core's extraction
 cw_sw0 sw0_h vss 15f
 cw_sw1 sw1_h vss 15f
 cw_sw2 sw2_h vss 20f
@@ -43,8 +44,6 @@ cw_runb run_b vss 60f
 cw_ok ok vss 100f
 cw_x x vss 30f
 cw_cg cg vss 20f
-cw_r r vss 20f
-cw_n n vss 40f
 cw_s s vss 80f
 cw_we we vss 60f
 cw_ce ce vss 60f

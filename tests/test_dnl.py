@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.dnl import code_table, dnl_figures
+from measure import dnl
+from measure.dnl import code_table, dnl_figures, fs_error
 from measure.waves import MeasureError, read_table
 
 CASES = Path(__file__).parent / "cases"
@@ -50,3 +51,52 @@ def test_gate_between_rails_fails():
     code[7] = 6.5
     with pytest.raises(MeasureError):
         code_table(code, CODES * LSB, np.zeros(64))
+
+
+# full-scale error against IREF
+
+def write_table(folder, columns, rows):
+    lines = [" ".join(columns)] + [" ".join(str(value) for value in row) for row in rows]
+    (folder / "dnl.txt").write_text("\n".join(lines) + "\n")
+
+
+def run_with_iref(folder, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setattr("sys.argv", ["dnl", "--iref"])
+    return dnl.run()
+
+
+def test_full_scale_error_known_answer():
+    assert fs_error(126e-6, 8e-6) == pytest.approx(0, abs=1e-9)
+    assert fs_error(127.26e-6, 8e-6) == pytest.approx(1.0)
+    assert fs_error(124.74e-6, 8e-6) == pytest.approx(1.0)
+
+
+def test_full_scale_off_by_two_is_caught():
+    assert fs_error(252e-6, 8e-6) == pytest.approx(100)
+    assert fs_error(126e-6, 16e-6) == pytest.approx(50)
+
+
+def test_full_scale_error_from_the_table(tmp_path, monkeypatch):
+    write_table(tmp_path, ["code", "isink", "offset", "iref"], [(code, code * LSB * 1.01, 1e-5, 8e-6) for code in CODES])
+    figures = run_with_iref(tmp_path, monkeypatch)
+    assert figures["fs_error_pct"] == pytest.approx(abs(63 * 2.02 / 126 - 1) * 100)
+
+
+def test_table_without_iref_fails(tmp_path, monkeypatch):
+    write_table(tmp_path, ["code", "isink", "offset"], [(code, code * LSB, 0) for code in CODES])
+    with pytest.raises(MeasureError, match="no column iref"):
+        run_with_iref(tmp_path, monkeypatch)
+
+
+def test_garbled_iref_fails(tmp_path, monkeypatch):
+    rows = [(code, code * LSB, 0, 8e-6) for code in CODES]
+    rows[63] = (63, 63 * LSB, 0, "8e-6u")
+    write_table(tmp_path, ["code", "isink", "offset", "iref"], rows)
+    with pytest.raises(MeasureError, match="unparsed"):
+        run_with_iref(tmp_path, monkeypatch)
+
+
+def test_no_iref_current_fails():
+    with pytest.raises(MeasureError, match="not positive"):
+        fs_error(126e-6, 0.0)

@@ -148,30 +148,48 @@ def test_zero_load_response_fails():
 
 # startup
 
-def startup_case(tau):
-    t = np.arange(0, 200e-6, 10e-9)
-    vddh = ramp(t, 0, 100e-6, 0, 3.3)
-    pd = np.where((t > 140e-6) & (t < 160e-6), 1.2, 0.0)
-    settle_ramp = 1 - np.exp(-np.clip(t - 100e-6, 0, None) / tau)
-    current = np.where(t > 100e-6, 30e-6 * settle_ramp, 0)
+def startup_case(tau, scale=1.0):
+    t = np.arange(0, 42e-6, 5e-9)
+    vddh = ramp(t, 0, 10e-6, 0, 3.3)
+    pd = np.where((t > 22e-6) & (t < 30e-6), 1.2, 0.0)
+    after_ramp = np.clip(t - 10e-6, 0, None)
+    current = np.where(t > 10e-6, 2e-6 * scale * (1 - np.exp(-after_ramp / tau)), 0)
     current = np.where(pd > 0.6, 0, current)
-    after = np.clip(t - 160e-6, 0, None)
-    current = np.where(t > 160e-6, 30e-6 * (1 - np.exp(-after / (2 * tau))), current)
+    after_release = np.clip(t - 30e-6, 0, None)
+    current = np.where(t > 30e-6, 2e-6 * scale * (1 - np.exp(-after_release / (2 * tau))), current)
     return t, current, vddh, pd
 
 
 def test_startup_takes_the_slower_event():
     t, current, vddh, pd = startup_case(0.2e-6)
-    figures = startup_figures(t, current, vddh, pd, 3.3, 1.2)
+    figures = startup_figures(t, {"dac_bias": current}, vddh, pd, 3.3, 1.2)
     assert figures["release_start_us"] == pytest.approx(0.4 * np.log(100), rel=0.03)
+    assert figures["ramp_start_us"] == pytest.approx(0.2 * np.log(100), rel=0.03)
     assert figures["start_us"] == pytest.approx(figures["release_start_us"])
-    assert figures["ramp_start_us"] < figures["release_start_us"]
+    assert figures["dac_bias_ua"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_startup_takes_the_slower_branch_in_either_order():
+    t, fast, vddh, pd = startup_case(0.1e-6)
+    slow = startup_case(0.3e-6, scale=7)[1]
+    for branches in ({"follower": slow, "ota_tail": fast}, {"ota_tail": fast, "follower": slow}):
+        figures = startup_figures(t, branches, vddh, pd, 3.3, 1.2)
+        assert figures["release_start_us"] == pytest.approx(0.6 * np.log(100), rel=0.03)
+        assert figures["follower_ua"] == pytest.approx(14.0, rel=1e-3)
 
 
 def test_startup_that_never_starts_fails():
     t, current, vddh, pd = startup_case(0.2e-6)
     with pytest.raises(MeasureError):
-        startup_figures(t, np.zeros_like(t), vddh, pd, 3.3, 1.2)
+        startup_figures(t, {"dac_bias": np.zeros_like(t)}, vddh, pd, 3.3, 1.2)
+    with pytest.raises(MeasureError):
+        startup_figures(t, {}, vddh, pd, 3.3, 1.2)
+
+
+def test_startup_with_pd_the_wrong_way_round_fails():
+    t, current, vddh, pd = startup_case(0.2e-6)
+    with pytest.raises(MeasureError):
+        startup_figures(t, {"dac_bias": current}, vddh, 1.2 - pd, 3.3, 1.2)
 
 
 # headroom
@@ -228,6 +246,20 @@ def test_pulse_after_release_counts_with_enable_low():
 def test_vddl_rule_needs_a_drop():
     with pytest.raises(MeasureError):
         safe_figures(*safe_case(), 1.2, "vddl-low")
+
+
+def test_vddl_absent_rule_counts_the_whole_run():
+    t = np.arange(0, 30e-6, 10e-9)
+    quiet = (t, np.zeros_like(t), np.full_like(t, 8e-6), np.zeros_like(t), np.zeros_like(t))
+    assert safe_figures(*quiet, 1.2, "vddl-absent")["outside_pct"] == 0
+    early = np.where((t > 1e-6) & (t < 3e-6), 5.04e-6, 0.0)
+    assert safe_figures(t, early, *quiet[2:], 1.2, "vddl-absent")["outside_pct"] == pytest.approx(4.0, rel=0.02)
+
+
+def test_vddl_absent_rule_needs_vddl_absent():
+    t = np.arange(0, 30e-6, 10e-9)
+    with pytest.raises(MeasureError):
+        safe_figures(t, np.zeros_like(t), np.full_like(t, 8e-6), np.zeros_like(t), np.full_like(t, 1.2), 1.2, "vddl-absent")
 
 
 # waveform files

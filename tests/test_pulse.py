@@ -115,6 +115,19 @@ def test_edge_transient_does_not_end_the_phase():
     assert figures["pulse_error_pct"] < 0.05
 
 
+def test_opposite_spike_at_the_stim_edge_is_no_reversal():
+    wave = list(synthetic())
+    t, current = wave[0], wave[1].copy()
+    stim_on = RELEASE + 8e-6
+    spike = (t > stim_on - 4e-9) & (t < stim_on)
+    current[spike] = -0.55 * FULL
+    wave[1] = current
+    figures = pulse_figures(*wave)
+    assert figures["stim_width_us"] == pytest.approx(20.0, abs=0.01)
+    assert figures["reversal_width_us"] == pytest.approx(20.0, abs=0.01)
+    assert figures["pulse_error_pct"] < 0.05
+
+
 def test_reversal_cut_short_reads_its_width():
     figures = pulse_figures(*synthetic(widths=(20e-6, 20e-6, 10e-6)))
     assert figures["reversal_width_us"] == pytest.approx(10.0, abs=0.01)

@@ -1,0 +1,31 @@
+* VDDH ramped over 10 us while VDDL is absent, every logic pin low
+.include ../spice/stim_driver.spice
+.include parts.sp
+
+vhigh vddh_src 0 pwl(0 0 10u {vdd})
+vddh_meter vddh_src vddh 0
+vlow vddl 0 0
+xref iref_src vddh_src reference_mirror
+viref iref_src iref 0
+
+vclk clk 0 0
+vpd pd 0 0
+ven en 0 0
+vcode code 0 0
+xsite vddh vddl iref clk pd en code code code code code code busy we ce driven_site
+vload we_load we 0
+xload we_load ce electrode_load
+
+.save v(pd) v(vddl) i(viref) i(vload)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5n 30u 0 20n uic
+let iload = i(vload)
+let iref = i(viref)
+let pd = v(pd)
+let vddl = v(vddl)
+wrdata safe.txt iload iref pd vddl
+.endc
+.end

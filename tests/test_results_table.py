@@ -1,0 +1,55 @@
+import shutil
+
+import pytest
+
+from measure.results_table import END, START, read_rows, read_values, render, table_rows, write_table
+from measure.waves import MeasureError
+
+CASES = "tests/cases/results"
+
+
+def lines_by_row():
+    return {line[0]: line for line in table_rows(read_rows(f"{CASES}/config.toml"), read_values(f"{CASES}/values.csv"))}
+
+
+def test_worst_is_the_largest_under_a_maximum_and_the_smallest_over_a_minimum():
+    lines = lines_by_row()
+    assert lines["pulse"][2:] == ("0.04 %", "fast_hot", "extracted")
+    assert lines["phase_margin"][2:] == ("79.5 deg", "fast_hot", "schematic")
+
+
+def test_worst_does_not_depend_on_the_order_of_the_figures():
+    rows = read_rows(f"{CASES}/config.toml")
+    figures = {"phase_margin": [(79.5, "fast_hot", "schematic"), (81.0, "slow_cold", "schematic")]}
+    for order in (figures["phase_margin"], figures["phase_margin"][::-1]):
+        line = {line[0]: line for line in table_rows(rows, {"phase_margin": order})}["phase_margin"]
+        assert line[2:4] == ("79.5 deg", "fast_hot")
+
+
+def test_sigma_rows_read_in_percent_and_misses_are_marked():
+    lines = lines_by_row()
+    assert lines["fs_sigma"][1:3] == ("at most 1 %", "0.94 %")
+    assert lines["pd_current (stretch)"][2] == "249 nA, missed"
+    assert lines["code_path (project)"][2] == "not run"
+
+
+def test_table_replaces_only_the_marked_part(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text(f"before\n{START}\nold\n{END}\nafter\n")
+    write_table(readme, render(list(lines_by_row().values()), "a test run"))
+    text = readme.read_text()
+    assert text.startswith("before\n") and text.endswith("after\n")
+    assert "\nold\n" not in text and "| pulse | at most 5 % | 0.04 % | fast_hot | extracted |" in text
+
+
+def test_missing_garbled_or_unknown_inputs_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        read_values(f"{CASES}/no_such.csv")
+    with pytest.raises(MeasureError):
+        read_values(f"{CASES}/garbled.csv")
+    with pytest.raises(MeasureError):
+        table_rows(read_rows(f"{CASES}/config.toml"), {"nokit_row": [(1.0, "tt", "schematic")]})
+    readme = tmp_path / "README.md"
+    readme.write_text("no markers\n")
+    with pytest.raises(MeasureError):
+        write_table(readme, "table")

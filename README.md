@@ -20,32 +20,14 @@ vigil_stim_driver is a hard macro for IHP SG13G2: one 3.3 V biphasic current-dri
 
 ## Results
 
-Every figure below is from the schematic, because no block is drawn yet, and from the whole sign-off run of CI (`.ci/run`, which calls `signoff run signoff/stim_driver.toml`) on a clean clone of the sources that carry this table, on 2026-12-23. Each figure is the worst over the corners and mismatch samples that its row names. Rows, parts and faults still open are listed in `signoff/pending`, which CI prints.
+The table below is written by `measure/results_table.py` (`make results VALUES=... RUN=...`) from the values.csv of one whole sign-off run (`signoff run signoff/stim_driver.toml`, as `.ci/run` calls it), so it can't drift from the run that it names. Each figure is the worst over the corners and mismatch samples that its row names, and the netlist column says whether dac_core was simulated from its extraction or every block from its schematic. Rows, parts and faults still open are listed in `signoff/pending`, which CI prints.
 
-| row | limit | worst figure | where | bench |
-|---|---|---|---|---|
-| pulse_typical | 2 % at most | 0.029 % | tt | pulse |
-| pulse | 5 % at most | 0.038 % | fast_hot | pulse |
-| dnl | 0.5 LSB at most | 0.066 LSB | fast_hot, sample 11 of 40 | dnl |
-| fs_sigma | 1 % at most | 0.94 % | slow_cold, 40 samples (0.76 % at tt, 0.57 % at fast_hot) | dnl |
-| net_charge | 0.5 % at most | 0.066 % | fast_hot | pulse |
-| residual_charge (stretch) | 0.1 % at most | 0.046 % | fast_hot | pulse |
-| headroom | 2 % at most | 0.011 % | slow_cold | headroom |
-| settle | 5 us at most | 2.35 us | slow_cold | settle |
-| level_shift | 20 ns at most | 4.71 ns | slow_cold, VDDH 3.6 V, 100 samples | level_shifter |
-| overhead_power | 220 uW at most | 151.8 uW | tt | pulse |
-| pd_current (stretch) | 50 nA at most | 248.8 nA, missed | fast_hot | power_down |
-| phase_margin | 60 degrees at least | 79.8 degrees | fast_hot | stability |
-| startup | 3 us at most | 1.65 us | slow_cold | startup |
-| model_agreement, logic_bench, logic_reset, setup_slack, hold_slack, flow_violations | | not built | | |
-| safe_vddl_hold (project) | 1 % at most | 0 % | tt | safe_vddl_hold |
-| safe_vddl_ramp (project) | 1 % at most | 0 % | tt | safe_vddl_ramp |
-| safe_pd (project) | 1 % at most | 0 % | tt | safe_pd |
-| safe_en_low (project) | 1 % at most | 4e-10 % | tt | safe_en_low |
-| code_path (project) | 0.5 LSB at most | 0.060 LSB | tt | code_path |
-| iref_headroom (project) | 0.3 V at least | 1.07 V | slow_cold | settle |
+<!-- results table: written by measure/results_table.py from a run's values.csv, do not edit -->
+<!-- end of results table -->
 
-The dnl and fs_sigma rows name the extracted core, which is not drawn yet, so their figures stand on the schematic only. The startup bench times the total VDDH current at code 0, not the bias generator's own outputs. The pd_current figure leaves out the sequencer's leakage, because the sequencer runs in d_cosim.
+dac_core is drawn (layout/dac_core.py, `make layout`), and every bench that holds it simulates its capacitance-only extraction. Its own configuration, signoff/dac_core.toml, holds DRC, LVS, the extraction and one row on the core alone. Every other block is still simulated from its schematic with estimated wire loads. The pd_current figure leaves out the sequencer's leakage, because the sequencer runs in d_cosim.
+
+![dac_core as drawn](doc/plots/dac_core_layout.png)
 
 ## Commands
 
@@ -57,7 +39,9 @@ The tests of the measurement code:
 
     make test
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. `make signoff` runs `signoff run signoff/stim_driver.toml` whole, as CI does. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT` and a Python with the klayout module in `$PYTHON_EXE`. `make all` builds the sequencer for d_cosim, draws dac_core into `build/gds/dac_core.gds` and writes the copy of its extraction with bus resistances. `make signoff` runs `signoff run signoff/stim_driver.toml` whole. CI runs every configuration in `signoff/`, which also holds `signoff/dac_core.toml` for the drawn core's DRC, LVS and extraction. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+`make crossings` runs the short benches once at corners that the locked set leaves out (slow and cold at 3.6 V and 1.32 V, fast and hot at 3.0 V and 1.08 V, and each process corner with the other extreme of its passives), outside CI. Its results, misses too, are recorded in the Crossings document. `make results VALUES=path/values.csv RUN="..."` writes the results table above from a whole run.
 
 ## Ports
 
