@@ -33,7 +33,7 @@ xshifter in out out_b vddh vddh vddl 0 level_shifter
 * loads
 * about 0.5 pF on ok, the gates of the site's eleven shifters and their wire
 cw_ok ok 0 0.5p
-xrstbuf rst_i rst_b clamp_vddl 0 sg13g2_buf_1
+xrstbuf rst_i rst_b vddl 0 sg13g2_buf_1
 cw_out out 0 30f
 cw_out_b out_b 0 30f
 

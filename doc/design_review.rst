@@ -91,8 +91,8 @@ the key of its open item in ``signoff/pending`` is given instead.
      - medium
      - Planted faults caught by dnl or pulse add 20 minutes to CI.
      - Each fault is aimed at a cheap check.
-     - CPU time of each bench in the README. The circuit fault ``small_compensation_cap`` is caught by the
-       ``stability`` bench and the layout fault ``replica_on_array_bus`` by LVS of dac_core.
+     - CPU time of each bench in the README. The circuit fault ``large_compensation_cap`` is caught by the
+       ``settle`` bench and the layout fault ``replica_on_array_bus`` by LVS of dac_core.
    * - S1
      - high
      - The VDDL header removes the sequencer's supply in power-down, so it wakes in an unknown state and can never have

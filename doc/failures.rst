@@ -154,3 +154,41 @@ Opposite spike read as the reversal
    capacitances charge, and the measure took that first crossing of minus half scale as the start of the reversal.
    The reversal now starts at the first such crossing after the stim phase has ended, and a reversal phase placed
    before stim still reads as current outside the phases.
+
+Clamp pull-ups in strong inversion at 20 nA
+   Two further pull-ups were tried in scratch runs of the clamp trip deck, on the corner models without mismatch, and
+   neither was kept. Of the clamp_current figure at fast_hot, 5.3 nA is the leakage of the bench's ``sg13g2_buf_1`` on
+   rst_b, so the clamp itself may draw about 14.7 nA there, against the 58.6 nA that the first cut draws from VDDH.
+
+   A stack of 70 devices of 0.3/10 with the gate on VDDL drew 16.3 nA from VDDH at fast_hot. With six 0.3/7 detector
+   devices the trips at ss, -10 C and VDDH 3.6 V read 1.077 V rising and 0.818 V falling. They are 260 mV apart, where
+   the first cut reads 142 mV, because the current of the longer stack lags VDDL. With the first cut's detector at
+   3.0 V they read 0.869 V and 0.683 V, 61 mV under the floor, and ok fell 1.3 us after VDDL collapsed to 0. One run
+   at 3.0 V stopped with "timestep too small" at the first node of the stack 0.48 us into the VDDH ramp.
+
+   A stack with the gate on VSS does not move with VDDL, and its current grows only 1.51 times from VDDH 3.0 V to
+   3.6 V at ss, -10 C. One hundred such devices carry 25.6 nA there at 3.0 V and 33.1 nA at fast_hot, so the budget
+   takes about 230 of them. A stack of 200, with 2 mm of channel and 600 um² of gate, charges its own channel through
+   itself, and its bottom node was still at 1.18 V 60 us after VDDH came up. Hardly any current reached the sense
+   node, so ok rose as VDDL passed 0.832 V and never fell on the falling ramp. That run also stopped with "timestep too
+   small" at the first node of the stack unless the node had 1 fF to VDDH. In the same run, a path that pulls the
+   sense node to VDDH while VDDL is below about 0.5 V held ok under 2 mV through the VDDH ramp, and it draws no static
+   current. It is a PMOS driven through an inverter from a node that a capacitor couples to VDDH and an NMOS on VDDL
+   discharges.
+
+   At a few nA, a pull-up in strong inversion needs this much channel, and a channel that long takes from several to
+   tens of microseconds to follow a change. A pull-up near threshold would be short, but it needs a bias of a few nA
+   that does not follow VDDH, and no such bias was found that the clamp can build without a resistor of some tens of
+   MOhm. The clamp is still the first cut.
+
+Planted fault gave no value
+   A compensation capacitor 100 times too small, aimed at the phase_margin row, drove the stability deck's operating
+   point at tt to a rail, so its measure stopped on a loop gain under 1 at 100 Hz and the corner gave no value. A fault
+   needs a failing figure, not a missing one, and its three runs took 6 minutes. The planted fault is now a capacitor
+   ten times too large, which the settle row catches with a figure at every corner in 40 s.
+
+Whole run over its CPU budget
+   With the safe-state rows and code_path at every corner, a whole run took 38 min 38 s of wall time and 231
+   CPU-minutes on 8 cores, over the 200 that a 2-core machine can give it. safe_pd alone took 60 CPU-minutes and
+   code_path 42, and both started last. The longest benches now come first in the configuration, and the
+   stim_driver benches whose currents are judged to 1% of full scale, or to 0.5 LSB, run at reltol 1e-3.

@@ -20,7 +20,7 @@ vigil_stim_driver is a hard macro for IHP SG13G2: one 3.3 V biphasic current-dri
 
 ## Results
 
-The table below is written by `measure/results_table.py` (`make results VALUES=... RUN=...`) from the values.csv of one whole sign-off run (`signoff run signoff/stim_driver.toml`, as `.ci/run` calls it), so it can't drift from the run that it names. Each figure is the worst over the corners and mismatch samples that its row names, and the netlist column says whether dac_core was simulated from its extraction or every block from its schematic. Rows, parts and faults still open are listed in `signoff/pending`, which CI prints.
+The table below is written by `measure/results_table.py` (`make results VALUES=... RUN=...`) from the values.csv of one whole sign-off run (`signoff run signoff/stim_driver.toml`, as `.ci/run` calls it), so it can't drift from the run that it names. Each figure is the worst over the corners and mismatch samples that its row names, and the last column is signoff's label of the netlist. signoff labels a figure schematic whenever any block of its bench is simulated from its schematic, so figures of benches that hold the drawn dac_core read schematic too, although dac_core itself is simulated from its extraction there. Rows, parts and faults still open are listed in `signoff/pending`, which CI prints.
 
 <!-- results table: written by measure/results_table.py from a run's values.csv, do not edit -->
 <!-- end of results table -->
@@ -77,21 +77,8 @@ The sequencer is to get a VDDL header in power-down. Its rule is fixed now: an a
 
 ## CPU time
 
-The table gives the CPU time of each bench in the whole run that gave the results above. Each run is one ngspice thread, so its time is taken from the file times of its run folder, on an 8-core machine running eight at once. A run's time is given at tt, or at the one corner where the bench runs. The whole `.ci/run` took 18 min 19 s of wall time, and it stays within the 200 CPU-minutes that a 2-core machine can give it in under two hours.
+The table gives the CPU time of each bench in the whole run that gave the results above. Each run is one ngspice thread, so its time is taken from the file times of its run folder, on an 8-core machine running eight at once.
 
-| bench | what it simulates | runs | CPU time a run | CPU minutes in all |
-|---|---|---|---|---|
-| code_path | stim_driver, codes 1 and 11 from the pins | 1 | 11 min 7 s | 11.1 |
-| dnl | DC sweep of 64 codes on bias_gen, sink_ota and dac_core | 120 | 4 s a sample | 7.1 |
-| headroom | stim_analog, WE swept through 0.6 V | 1 | 27 s at slow_cold (not run at tt) | 0.5 |
-| level_shifter | the shifter bank, its clamp and gate loads | 100 | 5 s a sample at slow_cold (not run at tt) | 8.9 |
-| power_down | stim_driver held in power-down | 1 | 1 min 43 s at fast_hot (not run at tt) | 1.7 |
-| pulse | stim_driver, one full-scale pulse | 3 | 6 min 15 s | 18.4 |
-| safe_en_low | stim_driver, EN low | 1 | 2 min 34 s | 2.6 |
-| safe_pd | stim_driver, PD in each phase | 1 | 13 min 28 s | 13.5 |
-| safe_vddl_hold | stim_driver, VDDL held at 0.8 V | 1 | 3 min 13 s | 3.2 |
-| safe_vddl_ramp | stim_driver, VDDL ramped to 0 and back | 1 | 4 min 7 s | 4.1 |
-| settle | stim_analog, release and steering together | 3 | 19 s | 1.0 |
-| stability | ac on bias_gen, sink_ota and dac_core, 12 cases | 3 | 29 s | 1.5 |
-| startup | stim_analog, VDDH ramp and release | 3 | 49 s | 2.4 |
-| whole run |  | 239 |  | 76.0 |
+CPU_TABLE
+
+The six stim_driver benches whose currents are judged to 1% of full scale or to 0.5 LSB (safe_pd, safe_vddl_hold, safe_vddl_ramp, safe_en_low, safe_vddh_ramp and code_path) set `.option reltol=1e-3` over the site-wide 1e-4 of the `[spice]` options. In a run of those six benches at every corner this cut their CPU time from 145 to 103 minutes and gave the same figures to three digits. The longest benches are listed first in the configuration, so that they start first.
