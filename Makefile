@@ -50,9 +50,10 @@ crossings: all
 	exit $$status
 
 # the README's results table, from the values.csv of a whole run
-VALUES ?= build/signoff/stim_driver/spec/values.csv
+RUNS ?= build/signoff/stim_driver/spec
+VALUES ?= $(RUNS)/values.csv
 results:
-	$(PYTHON) -m measure.results_table $(VALUES) "$(RUN)"
+	$(PYTHON) -m measure.results_table $(VALUES) "$$RUN" --runs $(RUNS)
 
 clean:
 	rm -rf build

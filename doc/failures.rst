@@ -190,5 +190,6 @@ Planted fault gave no value
 Whole run over its CPU budget
    With the safe-state rows and code_path at every corner, a whole run took 38 min 38 s of wall time and 231
    CPU-minutes on 8 cores, over the 200 that a 2-core machine can give it. safe_pd alone took 60 CPU-minutes and
-   code_path 42, and both started last. The longest benches now come first in the configuration, and the
-   stim_driver benches whose currents are judged to 1% of full scale, or to 0.5 LSB, run at reltol 1e-3.
+   code_path 42, and both started last, because signoff starts the benches in the order of the rows, the locked
+   rows first. The stim_driver benches whose currents are judged to 1% of full scale, or to 0.5 LSB, now run at
+   reltol 1e-3, and the planted fault aims at settle. The next whole run took 23 min 50 s and 172 CPU-minutes.

@@ -10,6 +10,8 @@ from measure.waves import MeasureError
 START = "<!-- results table: written by measure/results_table.py from a run's values.csv, do not edit -->"
 END = "<!-- end of results table -->"
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
+CPU_START = "<!-- cpu table: written by measure/results_table.py from a run's folders, do not edit -->"
+CPU_END = "<!-- end of cpu table -->"
 
 
 def read_rows(config):
@@ -63,19 +65,24 @@ def table_rows(rows, values):
         raise MeasureError(f"figures of rows the configuration does not hold: {', '.join(unknown)}")
     lines = []
     for row in rows:
-        if ("max" in row) == ("min" in row):
-            raise MeasureError(f"row {row['name']} has no single limit")
-        upper = "max" in row
-        limit = row["max"] if upper else row["min"]
+        if "max" not in row and "min" not in row:
+            raise MeasureError(f"row {row['name']} has no limit")
+        low, high = row.get("min", -math.inf), row.get("max", math.inf)
         scale, unit = (100.0, "%") if row.get("statistic") == "sigma/mean" and not row.get("unit") else (1.0, row.get("unit", ""))
         name = row["name"] + (" (stretch)" if row.get("stretch") else "") + (" (project)" if row["project"] else "")
-        bound = f"{'at most' if upper else 'at least'} {number(limit * scale)} {unit}".strip()
+        if "max" in row and "min" in row:
+            bound = f"{number(low * scale)} to {number(high * scale)} {unit}".strip()
+        elif "max" in row:
+            bound = f"at most {number(high * scale)} {unit}".strip()
+        else:
+            bound = f"at least {number(low * scale)} {unit}".strip()
         figures = values.get(row["name"])
         if not figures:
             lines.append((name, bound, "not run", "", ""))
             continue
-        value, where, netlist = (max if upper else min)(figures, key=lambda figure: figure[0])
-        met = value <= limit if upper else value >= limit
+        # the worst figure is the one with the least room to its nearer limit, negative when outside
+        value, where, netlist = min(figures, key=lambda figure: min(figure[0] - low, high - figure[0]))
+        met = low <= value <= high
         figure = f"{number(value * scale)} {unit}".strip() + ("" if met else ", missed")
         lines.append((name, bound, figure, where, netlist))
     return lines
@@ -88,13 +95,58 @@ def render(lines, run):
     return "\n".join(text + ["", END])
 
 
-def write_table(readme, table):
+def run_seconds(folder):
+    """Time of one run: from its deck to the last file that it or its post script wrote."""
+    deck = folder / "run.sp"
+    if not deck.is_file():
+        raise MeasureError(f"{folder}: no run.sp")
+    last = max(path.stat().st_mtime for path in folder.iterdir())
+    return last - deck.stat().st_mtime
+
+
+def duration(seconds):
+    whole = round(seconds)
+    return f"{whole} s" if whole < 60 else f"{whole // 60} min {whole % 60} s"
+
+
+def cpu_lines(spec):
+    """Runs, time a run at tt (or at the one corner where the bench runs) and CPU minutes of each bench."""
+    spec = Path(spec)
+    if not spec.is_dir():
+        raise MeasureError(f"{spec}: no such folder")
+    lines, total, count = [], 0.0, 0
+    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+        runs = {folder.name: run_seconds(folder) for folder in bench.iterdir() if folder.is_dir()}
+        if not runs:
+            raise MeasureError(f"{bench}: no run folders")
+        typical = [seconds for name, seconds in runs.items() if name == "tt" or name.startswith("tt_sample")]
+        chosen = typical or list(runs.values())
+        each = duration(sum(chosen) / len(chosen)) + (" a sample" if len(chosen) > 1 else "")
+        if not typical:
+            corner = next(iter(sorted(runs))).split("_sample")[0].split("_vdd")[0]
+            each += f" at {corner} (not run at tt)"
+        lines.append((bench.name, str(len(runs)), each, f"{sum(runs.values()) / 60:.1f}"))
+        total += sum(runs.values())
+        count += len(runs)
+    if not lines:
+        raise MeasureError(f"{spec}: no bench folders")
+    lines.append(("whole run", str(count), "", f"{total / 60:.1f}"))
+    return lines
+
+
+def render_cpu(lines):
+    text = [CPU_START, "", "| bench | runs | CPU time a run | CPU minutes in all |", "|---|---|---|---|"]
+    text += ["| " + " | ".join(line) + " |" for line in lines]
+    return "\n".join(text + ["", CPU_END])
+
+
+def write_table(readme, table, start=START, end=END):
     readme = Path(readme)
     text = readme.read_text()
-    if text.count(START) != 1 or text.count(END) != 1 or text.index(START) > text.index(END):
-        raise MeasureError(f"{readme}: no single results table between its markers")
-    head, rest = text.split(START)
-    readme.write_text(head + table + rest.split(END, 1)[1])
+    if text.count(start) != 1 or text.count(end) != 1 or text.index(start) > text.index(end):
+        raise MeasureError(f"{readme}: no single table between the markers {start}")
+    head, rest = text.split(start)
+    readme.write_text(head + table + rest.split(end, 1)[1])
 
 
 def main():
@@ -103,10 +155,15 @@ def main():
     parser.add_argument("run", help="the run that made the figures, as the table should name it")
     parser.add_argument("--config", default="signoff/stim_driver.toml")
     parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--runs", help="the run's spec folder, whose run folders give the CPU table")
     arguments = parser.parse_args()
     try:
+        if not arguments.run.strip():
+            raise MeasureError("the run that made the figures is not named")
         lines = table_rows(read_rows(arguments.config), read_values(arguments.values))
         write_table(arguments.readme, render(lines, arguments.run))
+        if arguments.runs:
+            write_table(arguments.readme, render_cpu(cpu_lines(arguments.runs)), CPU_START, CPU_END)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,8 +1,8 @@
-import shutil
+import os
 
 import pytest
 
-from measure.results_table import END, START, read_rows, read_values, render, table_rows, write_table
+from measure.results_table import END, START, cpu_lines, read_rows, read_values, render, table_rows, write_table
 from measure.waves import MeasureError
 
 CASES = "tests/cases/results"
@@ -24,6 +24,16 @@ def test_worst_does_not_depend_on_the_order_of_the_figures():
     for order in (figures["phase_margin"], figures["phase_margin"][::-1]):
         line = {line[0]: line for line in table_rows(rows, {"phase_margin": order})}["phase_margin"]
         assert line[2:4] == ("79.5 deg", "fast_hot")
+
+
+def test_two_sided_row_takes_the_figure_nearest_or_beyond_a_limit():
+    line = lines_by_row()["reset_hold (project)"]
+    assert line[1:4] == ("1 to 5 us", "0.92 us, missed", "fast_hot")
+    rows = read_rows(f"{CASES}/config.toml")
+    for order in ([(4.9, "tt", "schematic"), (1.2, "slow_cold", "schematic")],
+                  [(1.2, "slow_cold", "schematic"), (4.9, "tt", "schematic")]):
+        line = {line[0]: line for line in table_rows(rows, {"reset_hold": order})}["reset_hold (project)"]
+        assert line[2:4] == ("4.9 us", "tt")
 
 
 def test_sigma_rows_read_in_percent_and_misses_are_marked():
@@ -53,3 +63,37 @@ def test_missing_garbled_or_unknown_inputs_fail(tmp_path):
     readme.write_text("no markers\n")
     with pytest.raises(MeasureError):
         write_table(readme, "table")
+
+
+def run_folder(root, bench, name, seconds):
+    folder = root / bench / name
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text("* deck\n")
+    (folder / "post.log").write_text("figure = 1\n")
+    start = 1_000_000.0
+    os.utime(folder / "run.sp", (start, start))
+    os.utime(folder / "post.log", (start + seconds, start + seconds))
+
+
+def test_cpu_table_times_each_run_from_its_files(tmp_path):
+    run_folder(tmp_path, "pulse", "tt", 360)
+    run_folder(tmp_path, "pulse", "fast_hot", 600)
+    run_folder(tmp_path, "safe_pd", "tt", 359.6)
+    run_folder(tmp_path, "level_shifter", "slow_cold_vdd_3.6_sample_1", 4)
+    run_folder(tmp_path, "level_shifter", "slow_cold_vdd_3.6_sample_2", 6)
+    lines = {line[0]: line for line in cpu_lines(tmp_path)}
+    assert lines["pulse"] == ("pulse", "2", "6 min 0 s", "16.0")
+    assert lines["level_shifter"] == ("level_shifter", "2", "5 s a sample at slow_cold (not run at tt)", "0.2")
+    assert lines["safe_pd"][2] == "6 min 0 s"
+    assert lines["whole run"] == ("whole run", "5", "", "22.2")
+
+
+def test_cpu_table_without_runs_or_decks_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        cpu_lines(tmp_path / "missing")
+    (tmp_path / "empty").mkdir()
+    with pytest.raises(MeasureError):
+        cpu_lines(tmp_path / "empty")
+    (tmp_path / "bench" / "tt").mkdir(parents=True)
+    with pytest.raises(MeasureError):
+        cpu_lines(tmp_path)

@@ -20,12 +20,52 @@ vigil_stim_driver is a hard macro for IHP SG13G2: one 3.3 V biphasic current-dri
 
 ## Results
 
-The table below is written by `measure/results_table.py` (`make results VALUES=... RUN=...`) from the values.csv of one whole sign-off run (`signoff run signoff/stim_driver.toml`, as `.ci/run` calls it), so it can't drift from the run that it names. Each figure is the worst over the corners and mismatch samples that its row names, and the last column is signoff's label of the netlist. signoff labels a figure schematic whenever any block of its bench is simulated from its schematic, so figures of benches that hold the drawn dac_core read schematic too, although dac_core itself is simulated from its extraction there. Rows, parts and faults still open are listed in `signoff/pending`, which CI prints.
+The table below is written by `measure/results_table.py` (`make results RUNS=... RUN=...`) from the values.csv of one whole sign-off run (`signoff run signoff/stim_driver.toml`, as `.ci/run` calls it), so it can't drift from the run that it names. Each figure is the worst over the corners and mismatch samples that its row names, and the last column is signoff's label of the netlist. signoff labels a figure schematic whenever any block of its bench is simulated from its schematic, so figures of benches that hold the drawn dac_core read schematic too, although dac_core itself is simulated from its extraction there. Rows, parts and faults still open are listed in `signoff/pending`, which CI prints.
 
 <!-- results table: written by measure/results_table.py from a run's values.csv, do not edit -->
+
+Figures from the clean-clone `.ci/run` of commit 13da48a on 2026-12-23 (SIGNOFF OPEN, 23 min 50 s of wall time, 172 CPU-minutes on 8 cores). Each is the worst over the corners and samples that its row names.
+
+| row | limit | worst figure | where | netlist |
+|---|---|---|---|---|
+| pulse_typical | at most 2 % | 0.0294 % | tt | schematic |
+| pulse | at most 5 % | 0.0305 % | fast_hot | schematic |
+| dnl | at most 0.5 LSB | 0.0769 LSB | tt sample 22 | schematic |
+| fs_sigma | at most 1 % | 0.337 % | slow_cold, sigma/mean of 40 samples | schematic |
+| net_charge | at most 0.5 % | 0.052 % | fast_hot | schematic |
+| residual_charge (stretch) | at most 0.1 % | 0.0362 % | fast_hot | schematic |
+| headroom | at most 2 % | 0.0137 % | slow_cold | schematic |
+| settle | at most 5 us | 2.08 us | slow_cold | schematic |
+| level_shift | at most 20 ns | 4.71 ns | slow_cold vdd=3.6 sample 25 | schematic |
+| overhead_power | at most 220 uW | 152 uW | tt | schematic |
+| pd_current (stretch) | at most 50 nA | 249 nA, missed | fast_hot | schematic |
+| phase_margin | at least 60 deg | 71.7 deg | fast_hot | schematic |
+| startup | at most 3 us | 0.638 us | slow_cold | schematic |
+| model_agreement | at most 2 % | not run |  |  |
+| logic_bench | at most 0 | not run |  |  |
+| logic_reset | at most 0 | not run |  |  |
+| setup_slack | at least 0 ns | not run |  |  |
+| hold_slack | at least 0 ns | not run |  |  |
+| flow_violations | at most 0 | not run |  |  |
+| safe_vddl_hold (project) | at most 1 % | 0 % | tt | schematic |
+| safe_vddl_ramp (project) | at most 1 % | 0 % | tt | schematic |
+| safe_pd (project) | at most 1 % | 0 % | tt | schematic |
+| safe_en_low (project) | at most 1 % | 9.82e-10 % | slow_cold | schematic |
+| safe_vddh_ramp (project) | at most 1 % | 8.55e-05 % | slow_cold | schematic |
+| code_path (project) | at most 0.5 LSB | 0.0805 LSB | fast_hot | schematic |
+| iref_headroom (project) | at least 0.3 V | 0.842 V | slow_cold | schematic |
+| clamp_rise_margin (project) | at least 30 mV | 54.2 mV | slow_cold sample 3 | schematic |
+| clamp_rise_margin_high_vddh (project) | at least 30 mV | -39.6 mV, missed | slow_cold vdd=3.6 sample 3 | schematic |
+| clamp_fall_margin (project) | at least 30 mV | 110 mV | slow_cold sample 1 | schematic |
+| clamp_current (project) | at most 20 nA | 58.8 nA, missed | fast_hot sample 4 | schematic |
+| clamp_reset_hold (project) | 1 to 5 us | 0.919 us, missed | fast_hot | schematic |
+| bus_dnl (project) | at most 0.5 LSB | 0.0313 LSB | fast_hot sample 4 | schematic |
+| bus_fs_error_typical (project) | at most 2 % | 0.0145 % | tt | schematic |
+| bus_fs_error (project) | at most 5 % | 0.0236 % | slow_cold | schematic |
+
 <!-- end of results table -->
 
-dac_core is drawn (layout/dac_core.py, `make layout`), and every bench that holds it simulates its capacitance-only extraction. Its own configuration, signoff/dac_core.toml, holds DRC, LVS, the extraction and one row on the core alone. Every other block is still simulated from its schematic with estimated wire loads. The pd_current figure leaves out the sequencer's leakage, because the sequencer runs in d_cosim.
+dac_core is drawn (layout/dac_core.py, `make layout`), and every bench that holds it simulates its capacitance-only extraction. Its own configuration, signoff/dac_core.toml, holds DRC, LVS, the extraction and one row on the core alone. In the same run it ended in SIGNOFF PASS: no DRC error in the kit's KLayout deck, LVS matched, fs_ratio read 0.998 (limits 0.99 to 1.01) on the extraction at tt, and the planted layout fault was caught by LVS. The planted circuit fault of the site's configuration was caught by the settle row. Every other block is still simulated from its schematic with estimated wire loads. The pd_current figure leaves out the sequencer's leakage, because the sequencer runs in d_cosim.
 
 ![dac_core as drawn](doc/plots/dac_core_layout.png)
 
@@ -41,7 +81,7 @@ The tests of the measurement code:
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT` and a Python with the klayout module in `$PYTHON_EXE`. `make all` builds the sequencer for d_cosim, draws dac_core into `build/gds/dac_core.gds` and writes the copy of its extraction with bus resistances. `make signoff` runs `signoff run signoff/stim_driver.toml` whole. CI runs every configuration in `signoff/`, which also holds `signoff/dac_core.toml` for the drawn core's DRC, LVS and extraction. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-`make crossings` runs the short benches once at corners that the locked set leaves out (slow and cold at 3.6 V and 1.32 V, fast and hot at 3.0 V and 1.08 V, and each process corner with the other extreme of its passives), outside CI. Its results, misses too, are recorded in the Crossings document. `make results VALUES=path/values.csv RUN="..."` writes the results table above from a whole run.
+`make crossings` runs the short benches once at corners that the locked set leaves out (slow and cold at 3.6 V and 1.32 V, fast and hot at 3.0 V and 1.08 V, and each process corner with the other extreme of its passives), outside CI. Its results, misses too, are recorded in the Crossings document. `make results RUNS=path/spec RUN="..."` writes the results and CPU tables of this page from the spec folder of a whole run.
 
 ## Ports
 
@@ -66,10 +106,12 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 | vddl_clamp | spice/vddl_clamp.spice |
 | bias_gen | spice/bias_gen.spice |
 | sink_ota | spice/sink_ota.spice |
-| dac_core | spice/dac_core.spice |
+| dac_core | spice/dac_core.spice, drawn by layout/dac_core.py (bus resistances added to a copy of its extraction by layout/bus_resistance.py) |
 | h_bridge | spice/h_bridge.spice |
 | stim_analog, stim_driver | spice/stim_analog.spice, spice/stim_driver.spice |
 | sequencer | rtl/sequencer.sv, run in ngspice through d_cosim with Icarus |
+
+dac_core is drawn as a grid of 6 by 20 units at a pitch of 16.6 by 9.0 um: the 63 array units and the four replica units, with the replica at the centre and each bit's units in pairs placed point-symmetric about it, inside a ring of dummy units. The periphery sits below the array, and the whole core measures 128.8 by 257.8 um. The full-scale matching of the array and the OTA, device group by device group, is in the Full-scale matching document.
 
 Each bottom switch of the H-bridge is an NMOS with a PMOS in parallel, because an NMOS alone has almost no overdrive with S at 2 V and VDDH at 3.0 V.
 
@@ -79,6 +121,29 @@ The sequencer is to get a VDDL header in power-down. Its rule is fixed now: an a
 
 The table gives the CPU time of each bench in the whole run that gave the results above. Each run is one ngspice thread, so its time is taken from the file times of its run folder, on an 8-core machine running eight at once.
 
-CPU_TABLE
+<!-- cpu table: written by measure/results_table.py from a run's folders, do not edit -->
 
-The six stim_driver benches whose currents are judged to 1% of full scale or to 0.5 LSB (safe_pd, safe_vddl_hold, safe_vddl_ramp, safe_en_low, safe_vddh_ramp and code_path) set `.option reltol=1e-3` over the site-wide 1e-4 of the `[spice]` options. In a run of those six benches at every corner this cut their CPU time from 145 to 103 minutes and gave the same figures to three digits. The longest benches are listed first in the configuration, so that they start first.
+| bench | runs | CPU time a run | CPU minutes in all |
+|---|---|---|---|
+| clamp_release | 3 | 2 s | 0.1 |
+| clamp_trip | 20 | 14 s a sample | 4.9 |
+| code_path | 3 | 9 min 50 s | 28.5 |
+| dnl | 120 | 6 s a sample | 10.5 |
+| dnl_bus | 18 | 10 s a sample | 3.7 |
+| headroom | 1 | 46 s at slow_cold (not run at tt) | 0.8 |
+| level_shifter | 100 | 6 s a sample at slow_cold (not run at tt) | 10.2 |
+| power_down | 1 | 2 min 22 s at fast_hot (not run at tt) | 2.4 |
+| pulse | 3 | 9 min 22 s | 28.0 |
+| safe_en_low | 3 | 2 min 29 s | 6.9 |
+| safe_pd | 3 | 13 min 30 s | 39.6 |
+| safe_vddh_ramp | 3 | 25 s | 1.4 |
+| safe_vddl_hold | 3 | 3 min 13 s | 9.8 |
+| safe_vddl_ramp | 3 | 4 min 16 s | 12.6 |
+| settle | 3 | 30 s | 1.4 |
+| stability | 3 | 2 min 36 s | 8.2 |
+| startup | 3 | 1 min 0 s | 2.9 |
+| whole run | 293 |  | 171.7 |
+
+<!-- end of cpu table -->
+
+The six stim_driver benches whose currents are judged to 1% of full scale or to 0.5 LSB (safe_pd, safe_vddl_hold, safe_vddl_ramp, safe_en_low, safe_vddh_ramp and code_path) set `.option reltol=1e-3` over the site-wide 1e-4 of the `[spice]` options. In a run of those six benches at every corner this cut their CPU time from 145 to 103 minutes and gave the same figures to three digits.
