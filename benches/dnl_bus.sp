@@ -8,29 +8,9 @@ vkeep keep 0 {vddl}
 xref x_source reference_source
 vref_pin x_source x 0
 
-* bias and keep gate inputs at vddh levels
-vrun run_drive 0 {vdd}
-vrun_b run_b_drive 0 0
-vkeep_gate keep_drive 0 {vdd}
-rrun run_drive run 200
-rrun_b run_b_drive run_b 200
-rkeep_gate keep_drive keep_gate 200
-
-* code switches follow the swept code
-* the 0.001 keeps floor clear of a sweep value that lands just below its integer
+* swept code, bias and keep gate
 vsweep sweep 0 0
-bsw0 sw0_drive 0 v = {vdd} * (floor(v(sweep) + 0.001) - 2 * floor(v(sweep) / 2 + 0.001))
-bsw1 sw1_drive 0 v = {vdd} * (floor(v(sweep) / 2 + 0.001) - 2 * floor(v(sweep) / 4 + 0.001))
-bsw2 sw2_drive 0 v = {vdd} * (floor(v(sweep) / 4 + 0.001) - 2 * floor(v(sweep) / 8 + 0.001))
-bsw3 sw3_drive 0 v = {vdd} * (floor(v(sweep) / 8 + 0.001) - 2 * floor(v(sweep) / 16 + 0.001))
-bsw4 sw4_drive 0 v = {vdd} * (floor(v(sweep) / 16 + 0.001) - 2 * floor(v(sweep) / 32 + 0.001))
-bsw5 sw5_drive 0 v = {vdd} * (floor(v(sweep) / 32 + 0.001) - 2 * floor(v(sweep) / 64 + 0.001))
-rsw0 sw0_drive sw0_h 200
-rsw1 sw1_drive sw1_h 200
-rsw2 sw2_drive sw2_h 200
-rsw3 sw3_drive sw3_h 200
-rsw4 sw4_drive sw4_h 200
-rsw5 sw5_drive sw5_h 200
+xdrive sweep sw0_h sw1_h sw2_h sw3_h sw4_h sw5_h run run_b keep_gate code_drive
 
 * regulated sink as wired in stim_analog
 xbias run run_b ibias_ota ibias_dac vddh 0 bias_gen
@@ -48,8 +28,6 @@ xkeep s keep_gate keep 0 sg13_hv_nmos w=20u l=0.45u ng=4
 .option klu itl2=1000
 
 .control
-* ngspice runs two threads unless told otherwise
-set num_threads=1
 * the transient fallback of a failed operating point is turned off, so such a point aborts the sweep
 optran 1 1 1 0 1u 0
 dc vsweep 63 0 -1

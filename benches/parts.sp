@@ -59,3 +59,27 @@ r_lift lift lift_in 200
 xa vddh vddl 0 x xf cg cgs keep we ce pd_in sw0_in sw1_in sw2_in sw3_in sw4_in sw5_in park_in stim_in rev_in lift_in rst_b stim_analog
 c_rst rst_b 0 5f
 .ends driven_analog
+
+* code switches, run and the keep gate of the dc linearity benches, driven at vddh levels through 200 ohm
+* the switch levels follow the swept code on sweep, and the 0.001 keeps floor clear of a sweep value that
+* lands just below its integer
+.subckt code_drive sweep sw0 sw1 sw2 sw3 sw4 sw5 run run_b keep_gate
+v_run run_drive 0 {vdd}
+v_run_b run_b_drive 0 0
+v_keep keep_drive 0 {vdd}
+r_run run_drive run 200
+r_run_b run_b_drive run_b 200
+r_keep keep_drive keep_gate 200
+b_sw0 sw0_drive 0 v = {vdd} * (floor(v(sweep) + 0.001) - 2 * floor(v(sweep) / 2 + 0.001))
+b_sw1 sw1_drive 0 v = {vdd} * (floor(v(sweep) / 2 + 0.001) - 2 * floor(v(sweep) / 4 + 0.001))
+b_sw2 sw2_drive 0 v = {vdd} * (floor(v(sweep) / 4 + 0.001) - 2 * floor(v(sweep) / 8 + 0.001))
+b_sw3 sw3_drive 0 v = {vdd} * (floor(v(sweep) / 8 + 0.001) - 2 * floor(v(sweep) / 16 + 0.001))
+b_sw4 sw4_drive 0 v = {vdd} * (floor(v(sweep) / 16 + 0.001) - 2 * floor(v(sweep) / 32 + 0.001))
+b_sw5 sw5_drive 0 v = {vdd} * (floor(v(sweep) / 32 + 0.001) - 2 * floor(v(sweep) / 64 + 0.001))
+r_sw0 sw0_drive sw0 200
+r_sw1 sw1_drive sw1 200
+r_sw2 sw2_drive sw2 200
+r_sw3 sw3_drive sw3 200
+r_sw4 sw4_drive sw4 200
+r_sw5 sw5_drive sw5 200
+.ends code_drive
