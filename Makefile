@@ -6,15 +6,21 @@ endif
 JOBS ?= 4
 PULSE_RUN := build/signoff/stim_driver.sim.pulse/spec/pulse/tt
 
-.PHONY: all rtl layout bus pulse test signoff crossings results clean
+.PHONY: all rtl layout bus model pulse test signoff crossings results clean
 
-all: rtl layout bus
+all: rtl layout bus model
 
 rtl: build/sequencer.vvp
 
-build/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
+build/sequencer.vvp: rtl/sequencer_cosim.sv rtl/sequencer.sv rtl/sequencer_hold.sv rtl/sequencer_core.sv
 	mkdir -p build
-	iverilog -g2012 -o $@ -s sequencer_cosim rtl/sequencer_cosim.sv rtl/sequencer.sv
+	iverilog -g2012 -o $@ -s sequencer_cosim $^
+
+model: build/model/stim_driver.osdi
+
+build/model/stim_driver.osdi: model/stim_driver.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 layout: build/gds/dac_core.gds
 

@@ -17,7 +17,8 @@ module sequencer_cosim (
     .stim (drive[7]),
     .rev  (drive[8]),
     .lift (drive[9]),
-    .busy (drive[10])
+    .busy (drive[10]),
+    .sleep()
   );
 
 endmodule
