@@ -12,9 +12,14 @@ all: rtl layout bus model
 
 rtl: build/sequencer.vvp
 
-build/sequencer.vvp: rtl/sequencer_cosim.sv rtl/sequencer.sv rtl/sequencer_hold.sv rtl/sequencer_core.sv
+# the arm latch is a kit cell, simulated from the kit's own verilog
+CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+RTL := rtl/sequencer.sv rtl/sequencer_hold.sv rtl/sequencer_core.sv
+
+build/sequencer.vvp: rtl/sequencer_cosim.sv $(RTL)
 	mkdir -p build
-	iverilog -g2012 -o $@ -s sequencer_cosim $^
+	iverilog -g2012 -o $@ -s sequencer_cosim $^ $(CELL_VERILOG)/sg13g2_stdcell.v $(CELL_VERILOG)/sg13g2_udp.v \
+	  2> build/sequencer.iverilog.log || { cat build/sequencer.iverilog.log; exit 1; }
 
 model: build/model/stim_driver.osdi
 

@@ -96,11 +96,13 @@ def render(lines, run):
 
 
 def run_seconds(folder):
-    """Time of one run: from its deck to the last file that it or its post script wrote."""
+    """Time of one run: from its deck, or a command bench's command line, to the last file written there."""
     deck = folder / "run.sp"
     if not deck.is_file():
-        raise MeasureError(f"{folder}: no run.sp")
-    last = max(path.stat().st_mtime for path in folder.iterdir())
+        deck = folder / "command.log.cmd"
+    if not deck.is_file():
+        raise MeasureError(f"{folder}: neither run.sp nor command.log.cmd")
+    last = max(path.stat().st_mtime for path in folder.rglob("*") if path.is_file())
     return last - deck.stat().st_mtime
 
 
@@ -140,6 +142,20 @@ def render_cpu(lines):
     return "\n".join(text + ["", CPU_END])
 
 
+RST_START = ".. results table: written by measure/results_table.py from a run's values.csv, do not edit"
+RST_END = ".. end of results table"
+
+
+def render_rst(lines, run):
+    """The same table as a reStructuredText list table, for the datasheet."""
+    text = [RST_START, "", f"Figures from {run}. Each is the worst over the corners and samples that its row names.", "",
+            ".. list-table::", "   :header-rows: 1", "",
+            "   * - row", "     - limit", "     - worst figure", "     - where", "     - netlist"]
+    for line in lines:
+        text += [f"   * - {line[0]}"] + [f"     - {cell}" if cell else "     -" for cell in line[1:]]
+    return "\n".join(text + ["", RST_END])
+
+
 def write_table(readme, table, start=START, end=END):
     readme = Path(readme)
     text = readme.read_text()
@@ -156,12 +172,15 @@ def main():
     parser.add_argument("--config", default="signoff/stim_driver.toml")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--runs", help="the run's spec folder, whose run folders give the CPU table")
+    parser.add_argument("--datasheet", help="also the datasheet's table, in reStructuredText")
     arguments = parser.parse_args()
     try:
         if not arguments.run.strip():
             raise MeasureError("the run that made the figures is not named")
         lines = table_rows(read_rows(arguments.config), read_values(arguments.values))
         write_table(arguments.readme, render(lines, arguments.run))
+        if arguments.datasheet:
+            write_table(arguments.datasheet, render_rst(lines, arguments.run), RST_START, RST_END)
         if arguments.runs:
             write_table(arguments.readme, render_cpu(cpu_lines(arguments.runs)), CPU_START, CPU_END)
     except MeasureError as error:

@@ -19,6 +19,7 @@ module sequencer_core (
 
   typedef enum logic [2:0] {
     Start,
+    Disarmed,
     Wake,
     Stim,
     Gap,
@@ -43,7 +44,7 @@ module sequencer_core (
     case (state)
       Start: begin
         if (armed) state_next = Wake;
-        else state_next = Done;
+        else state_next = Disarmed;
         count_next = 5'd1;
         level_next = code;
       end
@@ -58,8 +59,7 @@ module sequencer_core (
           state_next = state_t'(state + 3'd1);
           count_next = 5'd1;
         end
-      Done: count_next = '0;
-      default: state_next = Done;
+      Disarmed, Done: count_next = '0;
     endcase
   end
 

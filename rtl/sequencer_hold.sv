@@ -23,12 +23,12 @@ module sequencer_hold (
 
   logic wake_clk;
   logic wake_clear_n;
+  logic isolate;
 
   // arm latch, set while PD is high and cleared by the clamp's reset, which wins
-  always_latch begin
-    if (!rst_n) armed = 1'b0;
-    else if (pd) armed = 1'b1;
-  end
+  // the kit's latch with reset is placed by hand, because synthesis maps the inferred one to a plain
+  // latch with D from rst_n, which catches a 1 as rst_n rises with PD low
+  sg13g2_dlhrq_1 arm_latch (.Q(armed), .D(1'b1), .GATE(pd), .RESET_B(rst_n));
 
   // header off in power-down
   assign sleep = pd;
@@ -44,13 +44,15 @@ module sequencer_hold (
     else core_rst_n <= 1'b1;
   end
 
-  // isolation: a gate whose other input is PD, so a floating output of the switched side draws
-  // no current here
-  assign sw   = ~(sw_b | {6{pd}});
-  assign park = ~(park_b | pd);
-  assign stim = ~(stim_b | pd);
-  assign rev  = ~(rev_b | pd);
-  assign lift = ~(lift_b | pd);
-  assign busy = ~(busy_b | pd);
+  // isolation from PD until the switched logic leaves reset, because its outputs are not valid while
+  // the header turns on; the isolating input blocks the gate's path, so a floating output of the
+  // switched side draws no current here
+  assign isolate = pd | ~core_rst_n;
+  assign sw   = ~(sw_b | {6{isolate}});
+  assign park = ~(park_b | isolate);
+  assign stim = ~(stim_b | isolate);
+  assign rev  = ~(rev_b | isolate);
+  assign lift = ~(lift_b | isolate);
+  assign busy = ~(busy_b | isolate);
 
 endmodule

@@ -2,7 +2,8 @@ import os
 
 import pytest
 
-from measure.results_table import END, START, cpu_lines, read_rows, read_values, render, table_rows, write_table
+from measure.results_table import (END, RST_END, RST_START, START, cpu_lines, read_rows, read_values, render,
+                                   render_rst, table_rows, write_table)
 from measure.waves import MeasureError
 
 CASES = "tests/cases/results"
@@ -97,3 +98,27 @@ def test_cpu_table_without_runs_or_decks_fails(tmp_path):
     (tmp_path / "bench" / "tt").mkdir(parents=True)
     with pytest.raises(MeasureError):
         cpu_lines(tmp_path)
+
+
+def test_command_bench_is_timed_from_its_command_line(tmp_path):
+    import os
+    folder = tmp_path / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("python3 -m measure.model_bench\n")
+    (folder / "codes.txt").write_text("x\n")
+    start = 1_700_000_000
+    os.utime(folder / "command.log.cmd", (start, start))
+    os.utime(folder / "codes.txt", (start + 42, start + 42))
+    assert cpu_lines(tmp_path)[0] == ("model", "1", "42 s", "0.7")
+
+
+def test_datasheet_table_lists_every_cell(tmp_path):
+    lines = [("settle", "at most 5 us", "2.08 us", "slow_cold", "schematic"), ("logic_bench", "at most 0", "not run", "", "")]
+    text = render_rst(lines, "run A")
+    assert text.startswith(RST_START) and text.endswith(RST_END)
+    assert "   * - settle\n     - at most 5 us\n     - 2.08 us\n     - slow_cold\n     - schematic" in text
+    assert "   * - logic_bench\n     - at most 0\n     - not run\n     -\n     -" in text
+    sheet = tmp_path / "sheet.rst"
+    sheet.write_text(f"Title\n\n{RST_START}\nstale table\n{RST_END}\n\nafter\n")
+    write_table(sheet, text, RST_START, RST_END)
+    assert "stale table" not in sheet.read_text() and sheet.read_text().endswith("\n\nafter\n")
