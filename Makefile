@@ -6,9 +6,20 @@ endif
 JOBS ?= 4
 PULSE_RUN := build/signoff/stim_driver.sim.pulse/spec/pulse/tt
 
-.PHONY: all rtl layout bus model pulse test signoff crossings results clean
+.PHONY: all setup rtl layout bus model pulse test signoff crossings pin-cap results records datasheet-plots clean
 
-all: rtl layout bus model
+all: setup rtl layout bus model
+
+# tools of the machine image are checked, and the python packages that the measurements import are installed
+TOOLS := ngspice iverilog vvp openvaf yosys openroad signoff
+setup:
+	@missing=""; for tool in $(TOOLS); do command -v $$tool >/dev/null || missing="$$missing $$tool"; done; \
+	if [ -n "$$missing" ]; then echo "missing tools:$$missing" >&2; exit 1; fi
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "missing: the IHP SG13G2 kit under PDK_ROOT" >&2; exit 1; }
+	@test -d "$(FLOW_HOME)/platforms/ihp-sg13g2" || { echo "missing: OpenROAD-flow-scripts under FLOW_HOME" >&2; exit 1; }
+	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || { echo "missing: the klayout module under $(PYTHON_EXE)" >&2; exit 1; }
+	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
 
 rtl: build/sequencer.vvp
 
@@ -39,11 +50,11 @@ build/layout/dac_core_bus.spice: layout/bus_resistance.py build/gds/dac_core.gds
 	signoff extract signoff/dac_core.toml dac_core
 	$(PYTHON_EXE) layout/bus_resistance.py
 
-pulse: rtl
+pulse: setup rtl model
 	signoff sim $(CONFIG) pulse --corner tt
 	$(PYTHON) -m measure.plot_pulse $(PULSE_RUN)/pulse.txt doc/plots/pulse_tt.png
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl
@@ -60,11 +71,24 @@ crossings: all
 	signoff sim crossings/crossings.toml $(CROSSING_SAMPLED) --corner $(CROSSINGS) --samples 2 -j $(JOBS) --out build/signoff/crossings_sampled || status=$$?; \
 	exit $$status
 
-# the README's results table, from the values.csv of a whole run
+# the pulse with 2 pF added on each electrode pin, at fast_hot, outside CI
+pin-cap: all
+	signoff sim crossings/crossings.toml pulse_pin_cap --corner fast_hot --out build/signoff/pin_cap
+
+# the README's and the datasheet's results tables, from the values.csv of a whole run
 RUNS ?= build/signoff/stim_driver/spec
 VALUES ?= $(RUNS)/values.csv
 results:
-	$(PYTHON) -m measure.results_table $(VALUES) "$$RUN" --runs $(RUNS)
+	$(PYTHON) -m measure.results_table $(VALUES) "$$RUN" --runs $(RUNS) --datasheet doc/datasheet.rst
+
+# records too long for CI, carried by the model with its parameters from a whole run
+records: model
+	$(PYTHON) -m measure.model_records linearity --runs $(RUNS) --label "$$RUN"
+	$(PYTHON) -m measure.model_records train --runs $(RUNS) --label "$$RUN"
+
+# the datasheet's plots, from a whole run
+datasheet-plots:
+	$(PYTHON) -m measure.plot_datasheet $(RUNS) "$$RUN"
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@
 .include parts.sp
 
 vhigh vddh 0 pwl(0 0 1u {vdd})
-vlow vddl 0 pwl(0 0 2u {vddl})
+vlow vddl 0 pwl(0 0 0.5u 0 1.5u {vddl})
 xref iref_src vddh reference_mirror
 viref iref_src iref 0
 

@@ -5,7 +5,7 @@
 * supplies, VDDL ramped so that the clamp resets the sequencer
 vhigh vddh_src 0 pwl(0 0 1u {vdd})
 vddh_meter vddh_src vddh 0
-vlow vddl_src 0 pwl(0 0 2u {vddl})
+vlow vddl_src 0 pwl(0 0 0.5u 0 1.5u {vddl})
 vddl_meter vddl_src vddl 0
 
 xref iref_src vddh_src reference_mirror

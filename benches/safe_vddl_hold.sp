@@ -4,7 +4,7 @@
 
 vhigh vddh_src 0 pwl(0 0 1u {vdd})
 vddh_meter vddh_src vddh 0
-vlow vddl 0 pwl(0 0 2u {vddl} 20u {vddl} 21u 0.8)
+vlow vddl 0 pwl(0 0 0.5u 0 1.5u {vddl} 20u {vddl} 21u 0.8)
 xref iref_src vddh_src reference_mirror
 viref iref_src iref 0
 

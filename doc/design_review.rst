@@ -49,8 +49,9 @@ the key of its open item in ``signoff/pending`` is given instead.
      - medium
      - 2 pF electrode pins hold 6.1 pC at fast_hot, which breaks the net-charge target and the residual-charge row.
      - Electrode pins carry 0.5 pF at most, and the net-charge target is 3.5 pC.
-     - ``net_charge`` row of the ``pulse`` bench at fast_hot on the schematic. With the drawn bridge and with 2 pF added
-       a pin: ``pin_capacitance_case``.
+     - ``net_charge`` row of the ``pulse`` bench at fast_hot on the schematic. ``make pin-cap`` runs the same pulse at
+       fast_hot with 2 pF added on each electrode pin, outside CI, and read a net charge of 0.058%, a residual charge of
+       0.040% and a pulse error of 0.084%. The bridge is not drawn, so its own pin capacitance is the schematic's.
    * - R6
      - medium
      - A stability bench of the OTA and DAC alone would hide the bias spread and never show the replica loop.
@@ -72,14 +73,16 @@ the key of its open item in ``signoff/pending`` is given instead.
      - Break before make of 2 to 5 ns between the switches of one electrode, make before break between keep and a
        bottom switch, both in the VDDH gate drivers. EN is sampled on the edge where stim would start, and with EN low
        the discharge switches stay closed.
-     - ``pulse`` bench prints ``edge_peak_ua``, every corner; project row ``safe_en_low``. The logic-bench case:
-       ``stim_driver:spec:logic_bench``.
+     - ``pulse`` bench prints ``edge_peak_ua``, every corner; project row ``safe_en_low``; case ``en_low`` of the
+       sequencer's testbench, row ``logic_bench``.
    * - R9
      - medium
      - A VDDL drop during stim with PD held low releases the reset, and the next edge starts an unrequested pulse.
-     - After reset the sequencer is disarmed until it samples PD high.
-     - Project row ``safe_vddl_ramp`` (VDDL back with PD held low), every corner. The logic-bench case:
-       ``stim_driver:spec:logic_bench``.
+     - After reset the sequencer is disarmed until it has seen PD high. The arm flag is a latch with reset, set while
+       PD is high and cleared by the clamp's reset.
+     - Project row ``safe_vddl_ramp`` (VDDL back with PD held low), every corner; case ``reset_pd_low`` of the
+       sequencer's testbench (no output moves for 200 cycles, then one PD cycle gives exactly one pulse), row
+       ``logic_bench``, and the planted fault ``sequencer_unarmed``, which removes the latch's reset.
    * - R10
      - medium
      - The sequencer in d_cosim draws no current, so the power-down row would read low.
@@ -92,7 +95,9 @@ the key of its open item in ``signoff/pending`` is given instead.
      - Planted faults caught by dnl or pulse add 20 minutes to CI.
      - Each fault is aimed at a cheap check.
      - CPU time of each bench in the README. The circuit fault ``large_compensation_cap`` is caught by the
-       ``settle`` bench and the layout fault ``replica_on_array_bus`` by LVS of dac_core.
+       ``settle`` bench, the circuit fault ``keep_gate_inverted`` by ``model_agreement``, the logic fault
+       ``sequencer_unarmed`` by the sequencer's testbench and the layout fault ``replica_on_array_bus`` by LVS of
+       dac_core.
    * - S1
      - high
      - The VDDL header removes the sequencer's supply in power-down, so it wakes in an unknown state and can never have

@@ -193,3 +193,34 @@ Whole run over its CPU budget
    code_path 42, and both started last, because signoff starts the benches in the order of the rows, the locked
    rows first. The stim_driver benches whose currents are judged to 1% of full scale, or to 0.5 LSB, now run at
    reltol 1e-3, and the planted fault aims at settle. The next whole run took 23 min 50 s and 172 CPU-minutes.
+
+Model charge left at the end of the reversal
+   The first model opened its discharge switches and its phases on the same edge, so at the end of the reversal the
+   discharge switch of CE closed while the top switch of WE was still half on, and about 3 V drove the load for one
+   edge time. A single pulse left 0.6% of the phase charge at every step size, which is an error of the model and
+   not of the site. The model now has the site's break before make: the discharge switches open 5 ns before stim
+   starts and close 5 ns after the reversal ends. The same pulse then leaves 0.0004%.
+
+Arm latch synthesised without its reset
+   Written as a latch with an asynchronous clear, the arm flag was mapped by synthesis to a plain latch with D taken
+   from the clamp's reset and its gate from PD or the reset. When the reset rose with PD low, D rose two gate delays
+   before the gate closed, and the routed timing showed the latch catching a 1 at both corners, so a VDDL recovery
+   with PD low would have armed a pulse. The RTL cannot show this, because its latch holds 0 there. The arm flag is now
+   the kit's latch with reset, placed by hand with D tied high, PD on its gate and the reset on RESET_B.
+
+Isolation opened with the header
+   The isolation gates took PD alone, so they opened as PD fell, while the header was still bringing up the switched
+   side and its outputs were still at an unknown level. The testbench case that holds those outputs unknown for 20 ns
+   after the release saw every drive output high. The gates now isolate until the switched side leaves reset on the
+   falling edge half a cycle later, and the case passes.
+
+Park moved after a reset with PD low
+   After a reset released with PD low, the unarmed sequencer went to its idle state, which parks the sink on the keep
+   switch, so park rose on the first edge. Nothing reached the electrodes, but the sequence was meant to move no
+   output until a PD cycle. A Disarmed state with every output low now follows such a reset.
+
+Clock-tree hold repair on the wake clock's gate
+   The wake flop is clocked through the gate of CLK and PD. The stock flow's hold repair after the clock tree tried
+   to mend a gating check of 499 ns on PD's pin of that gate, added 127 buffers and stopped. PD changes while CLK is
+   high, where the gate's rise is an inactive edge of the flop and its fall comes with the flop's own clear, so the
+   hold check of that pin alone is waived in the constraints, and its setup check stays.

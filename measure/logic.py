@@ -134,8 +134,8 @@ def run_bench(top, root=ROOT, folder=None):
         if not source.is_file():
             raise MeasureError(f"{source}: no such file")
     image = folder / f"{top}.vvp"
-    build = subprocess.run([tool("iverilog"), "-g2012", "-o", str(image), "-s", top, *map(str, sources)],
-                           capture_output=True, text=True)
+    command = [tool("iverilog"), "-g2012", "-I", str(root / BENCHES), "-o", str(image), "-s", top, *map(str, sources)]
+    build = subprocess.run(command, capture_output=True, text=True)
     if build.returncode:
         raise MeasureError(f"iverilog failed on {top}:\n{(build.stdout + build.stderr).strip()}")
     run = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True, cwd=folder)

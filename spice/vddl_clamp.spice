@@ -48,7 +48,7 @@ xmp_timer1 timer_1 ok_b vddh vddh sg13_hv_pmos w=0.3u l=10u ng=1
 xmp_timer2 timer_2 ok_b timer_1 vddh sg13_hv_pmos w=0.3u l=10u ng=1
 xmp_timer3 timer ok_b timer_2 vddh sg13_hv_pmos w=0.3u l=10u ng=1
 xmn_timer timer ok_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-xcap_timer timer vss cap_cmim w=22u l=22u
+xcap_timer timer vss cap_cmim w=24u l=24u ; holds rst_b 1.1 us at fast_hot, 1.5 us at slow_cold
 xmp_timer_inv timer_b timer vddh vddh sg13_hv_pmos w=0.3u l=0.45u ng=1
 xmn_timer_inv timer_b timer vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 

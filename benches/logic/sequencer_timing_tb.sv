@@ -7,23 +7,9 @@ module sequencer_timing_tb;
   localparam int RunCycles = 120;
 
   logic       clk = 1'b0;
-  logic       rst_n;
-  logic       pd;
-  logic       en;
-  logic [5:0] code;
-  logic [5:0] sw;
-  logic       park;
-  logic       stim;
-  logic       rev;
-  logic       lift;
-  logic       busy;
-  logic       sleep;
   bit         logging;
 
-  sequencer dut (
-    .clk, .rst_n, .pd, .en, .code,
-    .sw, .park, .stim, .rev, .lift, .busy, .sleep
-  );
+  `include "sequencer_harness.svh"
 
   always #(Period / 2) clk = ~clk;
 
