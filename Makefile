@@ -6,9 +6,9 @@ endif
 JOBS ?= 4
 PULSE_RUN := build/signoff/stim_driver.sim.pulse/spec/pulse/tt
 
-.PHONY: all setup rtl layout bus model pulse test signoff crossings pin-cap results records datasheet-plots clean
+.PHONY: all setup rtl gates layout bus model pulse test signoff crossings pin-cap results records datasheet-plots clean
 
-all: setup rtl layout bus model
+all: setup rtl gates layout bus model
 
 # tools of the machine image are checked, and the python packages that the measurements import are installed
 TOOLS := ngspice iverilog vvp openvaf yosys openroad signoff
@@ -31,6 +31,12 @@ build/sequencer.vvp: rtl/sequencer_cosim.sv $(RTL)
 	mkdir -p build
 	iverilog -g2012 -o $@ -s sequencer_cosim $^ $(CELL_VERILOG)/sg13g2_stdcell.v $(CELL_VERILOG)/sg13g2_udp.v \
 	  2> build/sequencer.iverilog.log || { cat build/sequencer.iverilog.log; exit 1; }
+
+# the sequencer's two halves as kit cells, for the power_down bench
+gates: build/gates/sequencer_core.spice
+
+build/gates/sequencer_core.spice: flow/gate_netlist.py $(RTL)
+	$(PYTHON) flow/gate_netlist.py
 
 model: build/model/stim_driver.osdi
 

@@ -1,21 +1,17 @@
-* supply current of the whole site held in power-down, clock running
-.include ../spice/stim_driver.spice
-.include parts.sp
+* supply and reference pin currents of the site in power-down, sequencer as kit cells, clock running
+.include gate_site.sp
 
-vhigh vddh_src 0 pwl(0 0 1u {vdd})
-vddh_meter vddh_src vddh 0
-vlow vddl_src 0 pwl(0 0 2u {vddl})
-vddl_meter vddl_src vddl 0
-xref iref vddh_src reference_mirror
+.save i(vddh_meter) i(vddl_meter) i(viref)
 
-vclk clk 0 pulse(0 {vddl} 0.5u 1n 1n 0.499u 1u)
-vpd pd 0 {vddl}
-xsite vddh vddl iref clk pd 0 0 0 0 0 0 0 busy we ce driven_site
-xload we ce electrode_load
-
-.save i(vddh_meter) i(vddl_meter)
-.tran 10n 30u 0 50n uic
-.meas tran high_na avg par('i(vddh_meter)*1e9') from=20u to=30u
-.meas tran low_na avg par('i(vddl_meter)*1e9') from=20u to=30u
-.meas tran current_na param='high_na+low_na'
+.control
+tran 5n 15.2u 0 20n uic
+let high_na = i(vddh_meter) * 1e9
+let low_na = i(vddl_meter) * 1e9
+let pin_na = i(viref) * 1e9
+meas tran vddh_na avg high_na from=10u to=15u
+meas tran vddl_na avg low_na from=10u to=15u
+meas tran iref_na avg pin_na from=10u to=15u
+let current_na = vddh_na + vddl_na
+print current_na
+.endc
 .end

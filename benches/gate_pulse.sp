@@ -1,0 +1,19 @@
+* one release and full-scale pulse through the VDDL header and the sequencer as kit cells
+.include gate_site.sp
+
+.save v(pd) v(we) v(ce) i(vload) i(viref) i(vddh_meter) i(vddl_meter)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5n 106u 0 20n uic
+let iload = i(vload)
+let iref = i(viref)
+let pd = v(pd)
+let we = v(we)
+let ce = v(ce)
+let ihigh = i(vddh_meter)
+let ilow = i(vddl_meter)
+wrdata pulse.txt iload iref pd we ce ihigh ilow
+.endc
+.end

@@ -79,9 +79,17 @@ The tests of the measurement code:
 
     make test
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT` and a Python with the klayout module in `$PYTHON_EXE`. `make all` builds the sequencer for d_cosim, draws dac_core into `build/gds/dac_core.gds` and writes the copy of its extraction with bus resistances. `make signoff` runs `signoff run signoff/stim_driver.toml` whole. CI runs every configuration in `signoff/`, which also holds `signoff/dac_core.toml` for the drawn core's DRC, LVS and extraction. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Icarus Verilog, OpenVAF, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT` and a Python with the klayout module in `$PYTHON_EXE`. Both commands above first run `make setup`, which names any of these that is missing and installs the Python packages that the measurements import (numpy, pytest and matplotlib) when they are absent. `make all` builds the sequencer for d_cosim, compiles the Verilog-A model, draws dac_core into `build/gds/dac_core.gds` and writes the copy of its extraction with bus resistances. `make signoff` runs `signoff run signoff/stim_driver.toml` whole. CI runs every configuration in `signoff/`, which also holds `signoff/dac_core.toml` for the drawn core's DRC, LVS and extraction. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-`make crossings` runs the short benches once at corners that the locked set leaves out (slow and cold at 3.6 V and 1.32 V, fast and hot at 3.0 V and 1.08 V, and each process corner with the other extreme of its passives), outside CI. Its results, misses too, are recorded in the Crossings document. `make results RUNS=path/spec RUN="..."` writes the results and CPU tables of this page from the spec folder of a whole run.
+Targets outside CI, whose results, misses too, are recorded in the documents:
+
+| target | what it runs | recorded in |
+|---|---|---|
+| `make crossings` | the short benches once at corners that the locked set leaves out (slow and cold at 3.6 V and 1.32 V, fast and hot at 3.0 V and 1.08 V, and each process corner with the other extreme of its passives) | Crossings |
+| `make pin-cap` | the full-scale pulse at fast_hot with 2 pF added on each electrode pin | Design review, R5 |
+| `make records RUNS=path/spec RUN="..."` | the model's DNL and INL over 1000 draws of the bit weights fitted from the dnl samples of a whole run, and a pulse train at 500 Hz | Datasheet, doc/records |
+| `make datasheet-plots RUNS=path/spec RUN="..."` | the datasheet's plots from a whole run | Datasheet |
+| `make results RUNS=path/spec RUN="..."` | the results and CPU tables of this page and the datasheet's table from a whole run | this page, Datasheet |
 
 ## Ports
 
@@ -109,17 +117,23 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 | dac_core | spice/dac_core.spice, drawn by layout/dac_core.py (bus resistances added to a copy of its extraction by layout/bus_resistance.py) |
 | h_bridge | spice/h_bridge.spice |
 | stim_analog, stim_driver | spice/stim_analog.spice, spice/stim_driver.spice |
-| sequencer | rtl/sequencer.sv, run in ngspice through d_cosim with Icarus |
+| sequencer | rtl/sequencer.sv (top), rtl/sequencer_hold.sv (always powered), rtl/sequencer_core.sv (behind the VDDL header); run in ngspice through d_cosim with Icarus, testbenches in benches/logic |
+| sequencer as kit cells | spice/sequencer_gates.spice, spice/vddl_header.spice, spice/stim_driver_gates.spice, with the gate netlists written by flow/gate_netlist.py |
+| model | model/stim_driver.va, compiled by OpenVAF; its bench is measure/model_bench.py |
 
 dac_core is drawn as a grid of 6 by 20 units at a pitch of 16.6 by 9.0 um: the 63 array units and the four replica units, with the replica at the centre and each bit's units in pairs placed point-symmetric about it, inside a ring of dummy units. The periphery sits below the array, and the whole core measures 128.8 by 257.8 um. The full-scale matching of the array and the OTA, device group by device group, is in the Full-scale matching document.
 
 Each bottom switch of the H-bridge is an NMOS with a PMOS in parallel, because an NMOS alone has almost no overdrive with S at 2 V and VDDH at 3.0 V.
 
-The sequencer is to get a VDDL header in power-down. Its rule is fixed now: an always-powered arm latch is set by PD high and cleared by the clamp's reset, and the switched logic is reset each time the header turns on, so a release after power-down arms the sequence and a VDDL recovery with PD low does not.
+The sequencer's switched logic sits behind a VDDL header that is off in power-down. The always-powered part holds the arm latch (the kit's latch with reset, set while PD is high and cleared by the clamp's reset), releases the switched logic from reset on the first falling clock edge after PD falls, and isolates every output until then. A release after power-down therefore runs one pulse, and a VDDL recovery with PD low runs none. Its testbench and reset test run in Icarus, and flow/run_flow.py takes it through the kit's stock OpenROAD flow at the slow and fast corners with a 5% derate.
+
+The Verilog-A model gives the electrode current against code and phase, continuous in time. Its bench fits the replica ratio and the bit weights from a DC sweep of every code, the sink's output conductance and knee from a DC sweep of the voltage across it, and the phase timing from the sequencer's RTL, at the same corner and on the same netlists as the rest of the run. It then compares one full-scale stim phase of the model with one of the transistors into the standard load. The Datasheet has the model's parameters and records.
+
+The reference manual of the macro is the Datasheet (doc/datasheet.rst).
 
 ## CPU time
 
-The table gives the CPU time of each bench in the whole run that gave the results above. Each run is one ngspice thread, so its time is taken from the file times of its run folder, on an 8-core machine running eight at once.
+The table gives the CPU time of each bench in the whole run that gave the results above. Each run is one ngspice thread, so its time is taken from the file times of its run folder, on an 8-core machine running eight at once. The model, logic and flow benches are commands, timed from their command line to their last file. The flow runs OpenROAD on two threads, so its CPU time is up to twice the figure given.
 
 <!-- cpu table: written by measure/results_table.py from a run's folders, do not edit -->
 
