@@ -20,7 +20,6 @@ xload we_load ce electrode_load
 
 * currents here are judged to 1% of full scale or to 0.5 LSB, so the looser reltol is used; it takes about
 * 30% less cpu time than the site-wide 1e-4 and gave the same figures to three digits
-.option reltol=1e-3
 
 .control
 set wr_singlescale

@@ -45,7 +45,7 @@ def read_values(path):
                 value = float(record["value"])
             except (TypeError, ValueError):
                 raise MeasureError(f"{path}: line {line} has no number in its value column") from None
-            if not math.isfinite(value) or record["netlist"] not in ("schematic", "extracted", "model"):
+            if not math.isfinite(value) or record["netlist"] not in ("schematic", "extracted", "model", "configured"):
                 raise MeasureError(f"{path}: line {line} is not a finite figure of a known netlist")
             values.setdefault(record["row"], []).append((value, record["where"], record["netlist"]))
     if not values:

@@ -122,3 +122,13 @@ def test_datasheet_table_lists_every_cell(tmp_path):
     sheet.write_text(f"Title\n\n{RST_START}\nstale table\n{RST_END}\n\nafter\n")
     write_table(sheet, text, RST_START, RST_END)
     assert "stale table" not in sheet.read_text() and sheet.read_text().endswith("\n\nafter\n")
+
+
+def test_command_bench_figures_read_as_configured(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nlogic_bench,tt,0.0,,configured\nsetup_slack,tt,298.3,ns,configured\n")
+    values = read_values(path)
+    assert values["setup_slack"] == [(298.3, "tt", "configured")]
+    path.write_text("row,where,value,unit,netlist\nlogic_bench,tt,0.0,,guessed\n")
+    with pytest.raises(MeasureError):
+        read_values(path)
