@@ -18,8 +18,7 @@ xload we_load ce electrode_load
 
 .save v(pd) v(vddl) i(viref) i(vload)
 
-* currents here are judged to 1% of full scale or to 0.5 LSB, so the looser reltol is used; it takes about
-* 30% less cpu time than the site-wide 1e-4 and gave the same figures to three digits
+* this case keeps the site-wide reltol, because at 1e-3 it stopped at fast_hot as VDDL came back
 
 .control
 set wr_singlescale

@@ -86,10 +86,10 @@ the key of its open item in ``signoff/pending`` is given instead.
    * - R10
      - medium
      - The sequencer in d_cosim draws no current, so the power-down row would read low.
-     - The power_down bench is to run the synthesised sequencer as kit transistors, behind a VDDL header that keeps
-       only the PD input path powered.
-     - ``sequencer_netlist`` and ``vddl_header``; until then the stretch row ``pd_current`` is measured without the
-       sequencer's leakage.
+     - The power_down bench runs the synthesised sequencer as kit cells, with its switched logic behind a VDDL header.
+       Its always-powered part and the pin buffers stay on VDDL.
+     - Stretch row ``pd_current`` of the ``power_down`` bench at fast_hot, on the gate netlists written by
+       flow/gate_netlist.py. It reads 459 nA and is missed (``pd_current_stretch``). No fault leaves the header on.
    * - R11
      - medium
      - Planted faults caught by dnl or pulse add 20 minutes to CI.
@@ -102,9 +102,12 @@ the key of its open item in ``signoff/pending`` is given instead.
      - high
      - The VDDL header removes the sequencer's supply in power-down, so it wakes in an unknown state and can never have
        sampled PD high; with a reset it never arms.
-     - Not built yet. The arm flag is to sit in an always-powered latch set by PD high and cleared by the clamp's
-       reset, and the switched logic is to be reset at each header turn-on.
-     - ``vddl_header``, which also holds this case.
+     - The arm flag is the kit's latch with reset on VDDL, set while PD is high and cleared by the clamp's reset. The
+       switched logic is held in reset until the first falling clock edge after PD falls, and its outputs are
+       isolated until then.
+     - Case ``header_turn_on`` of the sequencer's testbench (switched outputs unknown for 20 ns after the release),
+       row ``logic_bench``. The project row ``gate_level_pulse`` runs one release and pulse with the sequencer as kit
+       cells behind its header, and gives no value yet because ngspice stops on a timestep during the pulse.
    * - S2
      - high
      - Code bits reversed between the sequencer and the DAC pass every bench that runs at code 0 or 63, yet code 1

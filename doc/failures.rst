@@ -224,3 +224,22 @@ Clock-tree hold repair on the wake clock's gate
    to mend a gating check of 499 ns on PD's pin of that gate, added 127 buffers and stopped. PD changes while CLK is
    high, where the gate's rise is an inactive edge of the flop and its fall comes with the flop's own clear, so the
    hold check of that pin alone is waived in the constraints, and its setup check stays.
+
+Reset released after the first release
+   A reset hold of 0.92 us at fast_hot missed the 1 us that the sequencer's reset needs after VDDL is good. A timer
+   capacitor of 25 um a side gave 1.18 us there but 1.62 us at slow_cold, where the clamp's output rises 1.94 us
+   after VDDL reaches 1.08 V, so the reset would have been released after the benches' first PD release at 5.5 us
+   and the arm latch would never have been set. The capacitor is now 24 um a side (1.09 us at fast_hot, 1.49 us at
+   slow_cold), and the site benches bring VDDL up by 1.5 us instead of 2 us.
+
+VDDL ramp case stopped at fast_hot
+   After the reset timer changed, safe_vddl_ramp stopped at fast_hot with "timestep too small" at the reference
+   mirror's gate, 0.2 us before VDDL was back, at reltol 1e-3. The same deck with the old VDDL power-up also stopped
+   there, and at the site-wide reltol of 1e-4 it ran and read no drive current. It now runs at 1e-4.
+
+Gate-level pulse stopped on a timestep
+   With the sequencer as kit cells behind its header, the release and pulse deck stops with "timestep too small",
+   first on the switched rail as the header turned on and then at the clock pin during the pulse. A charge tolerance
+   of 1e-16 and trtol 1 moved the stop from the header's turn-on to 16 us after the release at tt and 26 us at
+   fast_hot, but no setting tried carried the deck through the pulse. The power-down currents are taken from a
+   deck of the same site that stops before the release, and the row of the release and pulse stays open.

@@ -1,0 +1,268 @@
+vigil_stim_driver
+=================
+
+vigil_stim_driver is one biphasic current-driver site of an implantable neurostimulator, a hard macro on IHP SG13G2.
+It runs from a 3.3 V supply for its analog part and is controlled from 1.2 V logic. A 6-bit DAC sinks 0 to 126 uA in
+2 uA steps, and an H-bridge of 3.3 V switches steers that one sink into the working electrode (WE) for the stim phase
+and into the counter electrode (CE) for the reversal phase, so both phases carry the same current. Nothing is trimmed.
+
+Design
+------
+
+The DAC is an array of 63 binary-weighted hv NMOS units in deep triode, each a series stack of long devices with its
+own series switch. Their gate line G is shared with a replica of four such units that carries the reference current
+IREF. The sink OTA holds the array's drain node N at the replica's drain R, so every unit sees the replica's gate and
+drain voltages and full scale is 126/8 of IREF. Threshold and temperature shifts are common to replica and array and
+cancel. A PMOS source follower inside the replica loop drives the 9 pF of G, so IREF charges only node X. A
+folded-cascode OTA in series-series feedback regulates N through the sink cascode, whose drain S is steered by the
+bridge. A self-biased wide-swing cascode bias with a start-up path feeds the OTA, the cascodes and the follower.
+
+A sequencer on VDDL counts the wake-up and the four phases. Level shifters with a cross-coupled PMOS latch carry its
+outputs to the VDDH gate drivers of the bridge, which make the break-before-make gaps. A VDDH-powered clamp forces
+every shifter into the safe state whenever VDDL is too low for them to switch, and holds the sequencer in reset until
+VDDL has been good for about 1 us.
+
+The sequencer's switched logic sits behind a VDDL header that is off in power-down. An always-powered part on VDDL
+keeps the arm latch, which PD high sets and the clamp's reset clears, releases the switched logic from reset on the
+first falling clock edge after PD falls, and isolates every output while PD is high or the switched logic is in
+reset.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - domain
+     - function
+   * - VDDH
+     - supply
+     - 3.0 to 3.6 V
+     - H-bridge, DAC, OTA, bias and level-shifter outputs
+   * - VDDL
+     - supply
+     - 1.08 to 1.32 V
+     - logic and level-shifter inputs, return of the keep switch
+   * - VSS
+     - ground
+     -
+     - common ground and discharge rail
+   * - IREF
+     - input
+     - VDDH
+     - 8 uA reference current into node X
+   * - CLK
+     - input
+     - VDDL
+     - 1 MHz clock
+   * - PD
+     - input
+     - VDDL
+     - power-down, active high
+   * - EN
+     - input
+     - VDDL
+     - pulse enable, sampled on the eighth edge after release
+   * - CODE[5:0]
+     - input
+     - VDDL
+     - amplitude, 2 uA a step, latched on the first edge after release
+   * - BUSY
+     - output
+     - VDDL
+     - high from the first sampling edge to the end of the discharge phase
+   * - WE, CE
+     - inout
+     - VDDH
+     - electrodes
+
+Operation
+---------
+
+PD high holds the site in its safe state. The bias, the OTA and the follower are off, IREF is shunted to VSS, every
+bridge and keep switch is open and both electrodes sit on VSS through their discharge switches. The controller
+launches PD, EN and CODE just after a rising CLK edge. The release of PD acts at once on the bias and the regulation
+loops, and the sequencer samples PD on the following rising edges. On the first edge that samples PD low it latches
+CODE, closes the unit switches and parks the sink on the keep switch, whose return is VDDL. The stim phase begins on
+the eighth such edge, 8 us after the release, where EN is sampled. With EN high four phases of exactly 20 cycles
+follow, and the site then idles in the discharge state until PD is asserted again. With EN low the electrodes stay on
+the discharge rail. One pulse is delivered for each release, so the pulse rate is set by the controller.
+
+::
+
+   CLK      _|‾|_|‾|_|‾|_ ... _|‾|_|‾|_ ... _|‾|_ ... _|‾|_ ... _|‾|_ ... _|‾|_
+   PD       ‾‾|_____________________________________________________________|‾‾‾
+   BUSY     ____|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_____________
+   phase    safe| wake, 8 us   | stim 20 us | gap 20 us | reversal  | discharge, idle
+   WE       discharge          | sink       | open      | top switch| discharge
+   CE       discharge          | top switch | open      | sink      | discharge
+   current  0                  | +I, CE->WE | 0         | -I, WE->CE| 0
+
+A change of CODE or EN during a pulse has no effect. PD high during a pulse ends it at once in the safe state, which
+leaves that pulse unbalanced, and the discharge switches then bleed the charge. After the clamp's reset the sequencer
+is disarmed until it has seen PD high, so a VDDL recovery with PD held low starts no pulse.
+
+Characteristics
+---------------
+
+The table is written by ``measure/results_table.py`` from the values.csv of the whole sign-off run that it names.
+Each figure is the worst over the corners (tt at 3.3 V, 1.2 V and 27 C, slow_cold at ss, 3.0 V, 1.08 V and -10 C,
+fast_hot at ff, 3.6 V, 1.32 V and 85 C) and the mismatch samples that its row names. The last column is the netlist
+as signoff labels it. It labels a figure schematic whenever any block of its bench is simulated from its schematic,
+so figures of benches that hold the drawn dac_core read schematic although dac_core is simulated from its
+capacitance-only extraction there. Rows marked project are the project's own. Rows still missed are listed with
+their reasons in ``signoff/pending``.
+
+.. results table: written by measure/results_table.py from a run's values.csv, do not edit
+
+.. end of results table
+
+Plots
+-----
+
+The plots are drawn by ``measure/plot_datasheet.py`` (``make datasheet-plots``) from the run that the table names.
+
+.. image:: plots/pulse_corners.png
+
+.. image:: plots/dnl_inl.png
+
+.. image:: plots/fs_histogram.png
+
+.. image:: plots/headroom.png
+
+.. image:: plots/settle.png
+
+The drawn dac_core, 128.8 by 257.8 um, with the replica at the centre of a 6 by 20 grid of units inside a ring of
+dummies:
+
+.. image:: plots/dac_core_layout.png
+
+Power-up and power-down
+-----------------------
+
+VDDH comes up first. The clamp holds every level shifter in its safe state until VDDL is high enough for them to
+switch, and holds the sequencer in reset for a further 1.1 us at fast_hot to 1.5 us at slow_cold. At slow_cold the
+clamp's output rises about 1.9 us after VDDL reaches 1.08 V, so the reset is released up to 3.4 us after VDDL is in
+range, and PD must be held high until then for the first release to deliver a pulse. The site benches ramp VDDL to
+its value by 1.5 us and release PD at 5.5 us.
+
+In power-down the sequencer's switched logic is unpowered, and the power_down bench (fast_hot, clock running, sequencer
+as kit cells behind its header) reads 68.7 nA from VDDH and 390 nA from VDDL, 459 nA in all, against the 50 nA of the
+stretch row. The clamp draws about 58 nA of the VDDH share. The IREF pin still takes 8.04 uA in power-down, because
+the site shunts the reference to VSS and does not turn it off, so the controller should turn the reference off
+itself.
+
+Electrode and reference pins
+----------------------------
+
+The figures below are read by ``measure/pins.py`` from the full-scale pulse of the same run, on the schematic. Each
+electrode pin leaves the rails only briefly at the phase edges, and the largest excursion is on CE.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - CE above VDDH
+     - CE below VSS
+     - WE above VDDH
+     - WE below VSS
+   * - tt
+     - 0.44 V for 1.1 ns
+     - 0.11 V, under 0.1 ns
+     - 0.02 V
+     - 0.05 V
+   * - slow_cold
+     - 0.48 V for 1.3 ns
+     - 0.10 V
+     - 0.01 V
+     - 0.04 V
+   * - fast_hot
+     - 0.39 V for 1.1 ns
+     - 0.11 V, under 0.1 ns
+     - 0.03 V
+     - 0.05 V
+
+The times are those spent more than 0.1 V beyond the rail. The IREF pin takes 8.0 uA from a PMOS mirror on VDDH in
+the benches. Node X, the pin, rises from 0.01 V at the release to at most 1.40 V (fast_hot), 1.76 V (tt) and
+2.16 V (slow_cold), so the source needs 0.84 V of headroom below VDDH at slow_cold (row
+``iref_headroom``).
+
+No noise figure is given. ngspice's devices are silent in transient, and no ``.noise`` run has been made of the
+site.
+
+Model
+-----
+
+model/stim_driver.va is a Verilog-A model of the electrode current against code and phase, compiled by OpenVAF. The
+sink current is IREF over the replica ratio times the sum of the weights of the set bits, shaped by a tanh knee
+and a linear output conductance in the voltage across the sink. The phases follow from the release time, the clock
+period and the cycle counts, with smooth edges and the bridge's 5 ns break before make, so the model is continuous
+in time. Its bench fits the parameters at each corner from the same netlists as the rest of the run: the replica
+ratio and bit weights from a DC sweep of every code with the sink parked on the keep switch, the output conductance
+and knee from a DC sweep of the voltage across the sink at full scale, and the phase timing from the sequencer's RTL
+in Icarus (8 cycles of wake-up and 20 a phase). It then compares a full-scale stim phase of the model with one of
+the transistors, both into the standard load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - slow_cold
+     - fast_hot
+   * - IREF pin current
+     - 8.009 uA
+     - 8.004 uA
+     - 8.014 uA
+   * - replica ratio
+     - 3.9997
+     - 3.9998
+     - 3.9997
+   * - bit weights
+     - 1, 2, 4, 8, 16, 32 to 0.01%
+     - 1, 2, 4, 8, 16, 32 to 0.01%
+     - 1, 2, 4, 8, 16, 32 to 0.01%
+   * - output conductance (lambda)
+     - 5.6e-5 /V
+     - 8.5e-5 /V
+     - 2.8e-5 /V
+   * - knee voltage
+     - 0.24 V
+     - 0.21 V
+     - 0.29 V
+   * - agreement on the stim current
+     - 0.033%
+     - 0.034%
+     - 0.041%
+
+The records too long for CI are carried by the model (``make records``) and kept in doc/records. Over 1000 draws
+of the bit weights, drawn from the mean and covariance of the weights fitted to the 40 mismatch samples of the dnl
+bench at each corner, the worst |DNL| is 0.10 LSB and the worst |INL| 0.057 LSB at every corner, and every draw
+meets the 0.5 LSB of the dnl row. A train of ten full-scale pulses at 500 Hz leaves a net charge of 0.011% of the
+phase charge at the end of each reversal and -0.002% after each discharge, and the voltage on the blocking
+capacitor before each pulse moves by less than 1 uV over the ten pulses. The model has no pin capacitance and no
+charge injection, and its net charge is lower than the transistors' 0.052% at fast_hot.
+
+Sequencer
+---------
+
+The sequencer's testbench (benches/logic/sequencer_tb.sv) compares the RTL with a reference model of the phases on
+every cycle. Its 17 cases are the normal pulse at codes 0, 1, 11, 42 and 63, EN low at the eighth edge, PD asserted
+in each phase and in the idle state, a header turn-on with the switched side's outputs unknown, a reset released
+with PD low and with PD high, and a change of CODE and of EN during a pulse. All pass. The reset test starts every
+flop and the arm latch unknown and counts no unknown output after reset.
+
+flow/run_flow.py synthesises the sequencer with Yosys (read_slang) on sg13g2_stdcell and routes it with the kit's
+stock OpenROAD flow. The routed block has 152 cells besides its fillers, 27 of them sequential (26 flip-flops and
+the arm latch), on a die of 122 by 122 um, with
+no routing, DRC or antenna violation. With a 5% derate its worst setup slack is 298 ns (slow corner) and its worst
+hold slack 0.14 ns (fast corner).
+
+Open items
+----------
+
+The rows still missed stand in ``signoff/pending`` with their reasons: the clamp's rising trip at VDDH 3.6 V and its
+current, the power-down current (stretch), and the release and pulse with the sequencer as kit cells, which gave no
+value because ngspice stopped on a timestep during the pulse.
