@@ -117,6 +117,192 @@ their reasons in ``signoff/pending``.
 
 .. results table: written by measure/results_table.py from a run's values.csv, do not edit
 
+Figures from the clean-clone .ci/run of commit 439761d on 2026-12-23 (SIGNOFF OPEN, about 34 min of wall time on 8 cores). Each is the worst over the corners and samples that its row names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst figure
+     - where
+     - netlist
+   * - pulse_typical
+     - at most 2 %
+     - 0.0294 %
+     - tt
+     - schematic
+   * - pulse
+     - at most 5 %
+     - 0.0305 %
+     - fast_hot
+     - schematic
+   * - dnl
+     - at most 0.5 LSB
+     - 0.0769 LSB
+     - tt sample 22
+     - schematic
+   * - fs_sigma
+     - at most 1 %
+     - 0.337 %
+     - slow_cold, sigma/mean of 40 samples
+     - schematic
+   * - net_charge
+     - at most 0.5 %
+     - 0.052 %
+     - fast_hot
+     - schematic
+   * - residual_charge (stretch)
+     - at most 0.1 %
+     - 0.0362 %
+     - fast_hot
+     - schematic
+   * - headroom
+     - at most 2 %
+     - 0.0137 %
+     - slow_cold
+     - schematic
+   * - settle
+     - at most 5 us
+     - 2.08 us
+     - slow_cold
+     - schematic
+   * - level_shift
+     - at most 20 ns
+     - 4.71 ns
+     - slow_cold vdd=3.6 sample 25
+     - schematic
+   * - overhead_power
+     - at most 220 uW
+     - 152 uW
+     - tt
+     - schematic
+   * - pd_current (stretch)
+     - at most 50 nA
+     - 459 nA, missed
+     - fast_hot
+     - schematic
+   * - phase_margin
+     - at least 60 deg
+     - 71.7 deg
+     - fast_hot
+     - schematic
+   * - startup
+     - at most 3 us
+     - 0.638 us
+     - slow_cold
+     - schematic
+   * - model_agreement
+     - at most 2 %
+     - 0.0414 %
+     - fast_hot
+     - schematic
+   * - logic_bench
+     - at most 0
+     - 0
+     - tt
+     - configured
+   * - logic_reset
+     - at most 0
+     - 0
+     - tt
+     - configured
+   * - setup_slack
+     - at least 0 ns
+     - 298 ns
+     - tt
+     - configured
+   * - hold_slack
+     - at least 0 ns
+     - 0.142 ns
+     - tt
+     - configured
+   * - flow_violations
+     - at most 0
+     - 0
+     - tt
+     - configured
+   * - safe_vddl_hold (project)
+     - at most 1 %
+     - 0 %
+     - tt
+     - schematic
+   * - safe_vddl_ramp (project)
+     - at most 1 %
+     - 0 %
+     - tt
+     - schematic
+   * - safe_pd (project)
+     - at most 1 %
+     - 0 %
+     - tt
+     - schematic
+   * - safe_en_low (project)
+     - at most 1 %
+     - 9.7e-10 %
+     - slow_cold
+     - schematic
+   * - safe_vddh_ramp (project)
+     - at most 1 %
+     - 8.54e-05 %
+     - slow_cold
+     - schematic
+   * - code_path (project)
+     - at most 0.5 LSB
+     - 0.0805 LSB
+     - fast_hot
+     - schematic
+   * - iref_headroom (project)
+     - at least 0.3 V
+     - 0.841 V
+     - slow_cold
+     - schematic
+   * - clamp_rise_margin (project)
+     - at least 30 mV
+     - 54.2 mV
+     - slow_cold sample 3
+     - schematic
+   * - clamp_rise_margin_high_vddh (project)
+     - at least 30 mV
+     - -39.6 mV, missed
+     - slow_cold vdd=3.6 sample 3
+     - schematic
+   * - clamp_fall_margin (project)
+     - at least 30 mV
+     - 110 mV
+     - slow_cold sample 1
+     - schematic
+   * - clamp_current (project)
+     - at most 20 nA
+     - 58.8 nA, missed
+     - fast_hot sample 4
+     - schematic
+   * - clamp_reset_hold (project)
+     - 1 to 5 us
+     - 1.09 us
+     - fast_hot
+     - schematic
+   * - bus_dnl (project)
+     - at most 0.5 LSB
+     - 0.0313 LSB
+     - fast_hot sample 4
+     - schematic
+   * - bus_fs_error_typical (project)
+     - at most 2 %
+     - 0.0145 %
+     - tt
+     - schematic
+   * - bus_fs_error (project)
+     - at most 5 %
+     - 0.0236 %
+     - slow_cold
+     - schematic
+   * - gate_level_pulse (project)
+     - at most 5 %
+     - not run
+     -
+     -
+
 .. end of results table
 
 Plots

@@ -24,7 +24,7 @@ The table below is written by `measure/results_table.py` (`make results RUNS=...
 
 <!-- results table: written by measure/results_table.py from a run's values.csv, do not edit -->
 
-Figures from the clean-clone `.ci/run` of commit 13da48a on 2026-12-23 (SIGNOFF OPEN, 23 min 50 s of wall time, 172 CPU-minutes on 8 cores). Each is the worst over the corners and samples that its row names.
+Figures from the clean-clone .ci/run of commit 439761d on 2026-12-23 (SIGNOFF OPEN, about 34 min of wall time on 8 cores). Each is the worst over the corners and samples that its row names.
 
 | row | limit | worst figure | where | netlist |
 |---|---|---|---|---|
@@ -38,30 +38,31 @@ Figures from the clean-clone `.ci/run` of commit 13da48a on 2026-12-23 (SIGNOFF 
 | settle | at most 5 us | 2.08 us | slow_cold | schematic |
 | level_shift | at most 20 ns | 4.71 ns | slow_cold vdd=3.6 sample 25 | schematic |
 | overhead_power | at most 220 uW | 152 uW | tt | schematic |
-| pd_current (stretch) | at most 50 nA | 249 nA, missed | fast_hot | schematic |
+| pd_current (stretch) | at most 50 nA | 459 nA, missed | fast_hot | schematic |
 | phase_margin | at least 60 deg | 71.7 deg | fast_hot | schematic |
 | startup | at most 3 us | 0.638 us | slow_cold | schematic |
-| model_agreement | at most 2 % | not run |  |  |
-| logic_bench | at most 0 | not run |  |  |
-| logic_reset | at most 0 | not run |  |  |
-| setup_slack | at least 0 ns | not run |  |  |
-| hold_slack | at least 0 ns | not run |  |  |
-| flow_violations | at most 0 | not run |  |  |
+| model_agreement | at most 2 % | 0.0414 % | fast_hot | schematic |
+| logic_bench | at most 0 | 0 | tt | configured |
+| logic_reset | at most 0 | 0 | tt | configured |
+| setup_slack | at least 0 ns | 298 ns | tt | configured |
+| hold_slack | at least 0 ns | 0.142 ns | tt | configured |
+| flow_violations | at most 0 | 0 | tt | configured |
 | safe_vddl_hold (project) | at most 1 % | 0 % | tt | schematic |
 | safe_vddl_ramp (project) | at most 1 % | 0 % | tt | schematic |
 | safe_pd (project) | at most 1 % | 0 % | tt | schematic |
-| safe_en_low (project) | at most 1 % | 9.82e-10 % | slow_cold | schematic |
-| safe_vddh_ramp (project) | at most 1 % | 8.55e-05 % | slow_cold | schematic |
+| safe_en_low (project) | at most 1 % | 9.7e-10 % | slow_cold | schematic |
+| safe_vddh_ramp (project) | at most 1 % | 8.54e-05 % | slow_cold | schematic |
 | code_path (project) | at most 0.5 LSB | 0.0805 LSB | fast_hot | schematic |
-| iref_headroom (project) | at least 0.3 V | 0.842 V | slow_cold | schematic |
+| iref_headroom (project) | at least 0.3 V | 0.841 V | slow_cold | schematic |
 | clamp_rise_margin (project) | at least 30 mV | 54.2 mV | slow_cold sample 3 | schematic |
 | clamp_rise_margin_high_vddh (project) | at least 30 mV | -39.6 mV, missed | slow_cold vdd=3.6 sample 3 | schematic |
 | clamp_fall_margin (project) | at least 30 mV | 110 mV | slow_cold sample 1 | schematic |
 | clamp_current (project) | at most 20 nA | 58.8 nA, missed | fast_hot sample 4 | schematic |
-| clamp_reset_hold (project) | 1 to 5 us | 0.919 us, missed | fast_hot | schematic |
+| clamp_reset_hold (project) | 1 to 5 us | 1.09 us | fast_hot | schematic |
 | bus_dnl (project) | at most 0.5 LSB | 0.0313 LSB | fast_hot sample 4 | schematic |
 | bus_fs_error_typical (project) | at most 2 % | 0.0145 % | tt | schematic |
 | bus_fs_error (project) | at most 5 % | 0.0236 % | slow_cold | schematic |
+| gate_level_pulse (project) | at most 5 % | not run |  |  |
 
 <!-- end of results table -->
 
@@ -139,24 +140,28 @@ The table gives the CPU time of each bench in the whole run that gave the result
 
 | bench | runs | CPU time a run | CPU minutes in all |
 |---|---|---|---|
-| clamp_release | 3 | 2 s | 0.1 |
-| clamp_trip | 20 | 14 s a sample | 4.9 |
-| code_path | 3 | 9 min 50 s | 28.5 |
-| dnl | 120 | 6 s a sample | 10.5 |
-| dnl_bus | 18 | 10 s a sample | 3.7 |
-| headroom | 1 | 46 s at slow_cold (not run at tt) | 0.8 |
-| level_shifter | 100 | 6 s a sample at slow_cold (not run at tt) | 10.2 |
-| power_down | 1 | 2 min 22 s at fast_hot (not run at tt) | 2.4 |
-| pulse | 3 | 9 min 22 s | 28.0 |
-| safe_en_low | 3 | 2 min 29 s | 6.9 |
-| safe_pd | 3 | 13 min 30 s | 39.6 |
-| safe_vddh_ramp | 3 | 25 s | 1.4 |
-| safe_vddl_hold | 3 | 3 min 13 s | 9.8 |
-| safe_vddl_ramp | 3 | 4 min 16 s | 12.6 |
-| settle | 3 | 30 s | 1.4 |
-| stability | 3 | 2 min 36 s | 8.2 |
-| startup | 3 | 1 min 0 s | 2.9 |
-| whole run | 293 |  | 171.7 |
+| clamp_release | 3 | 1 s | 0.1 |
+| clamp_trip | 20 | 14 s a sample | 4.6 |
+| code_path | 3 | 8 min 45 s | 25.2 |
+| dnl | 120 | 5 s a sample | 11.8 |
+| dnl_bus | 18 | 10 s a sample | 3.9 |
+| flow | 1 | 2 min 9 s | 2.1 |
+| gate_pulse | 1 | 12 min 11 s | 12.2 |
+| headroom | 1 | 47 s at slow_cold (not run at tt) | 0.8 |
+| level_shifter | 100 | 7 s a sample at slow_cold (not run at tt) | 11.0 |
+| logic | 1 | 1 s | 0.0 |
+| model | 3 | 49 s | 2.4 |
+| power_down | 1 | 4 min 36 s at fast_hot (not run at tt) | 4.6 |
+| pulse | 3 | 9 min 43 s | 29.5 |
+| safe_en_low | 3 | 2 min 23 s | 7.0 |
+| safe_pd | 3 | 12 min 14 s | 35.9 |
+| safe_vddh_ramp | 3 | 34 s | 1.4 |
+| safe_vddl_hold | 3 | 3 min 3 s | 9.0 |
+| safe_vddl_ramp | 3 | 5 min 53 s | 17.6 |
+| settle | 3 | 34 s | 1.7 |
+| stability | 3 | 2 min 26 s | 8.1 |
+| startup | 3 | 1 min 1 s | 2.8 |
+| whole run | 299 |  | 191.5 |
 
 <!-- end of cpu table -->
 
