@@ -117,7 +117,7 @@ their reasons in ``signoff/pending``.
 
 .. results table: written by measure/results_table.py from a run's values.csv, do not edit
 
-Figures from the clean-clone .ci/run of commit 439761d on 2026-12-23 (SIGNOFF OPEN, about 34 min of wall time on 8 cores). Each is the worst over the corners and samples that its row names.
+Figures from the clean-clone .ci/run of commit c0a3e47 on 2026-12-23 (SIGNOFF OPEN, 22 min 1 s of wall time on 8 cores). Each is the worst over the corners and samples that its row names.
 
 .. list-table::
    :header-rows: 1
@@ -222,6 +222,11 @@ Figures from the clean-clone .ci/run of commit 439761d on 2026-12-23 (SIGNOFF OP
      - 0
      - tt
      - configured
+   * - gate_level_pulse (project)
+     - at most 5 %
+     - not run
+     -
+     -
    * - safe_vddl_hold (project)
      - at most 1 %
      - 0 %
@@ -297,11 +302,6 @@ Figures from the clean-clone .ci/run of commit 439761d on 2026-12-23 (SIGNOFF OP
      - 0.0236 %
      - slow_cold
      - schematic
-   * - gate_level_pulse (project)
-     - at most 5 %
-     - not run
-     -
-     -
 
 .. end of results table
 

@@ -24,7 +24,7 @@ The table below is written by `measure/results_table.py` (`make results RUNS=...
 
 <!-- results table: written by measure/results_table.py from a run's values.csv, do not edit -->
 
-Figures from the clean-clone .ci/run of commit 439761d on 2026-12-23 (SIGNOFF OPEN, about 34 min of wall time on 8 cores). Each is the worst over the corners and samples that its row names.
+Figures from the clean-clone .ci/run of commit c0a3e47 on 2026-12-23 (SIGNOFF OPEN, 22 min 1 s of wall time on 8 cores). Each is the worst over the corners and samples that its row names.
 
 | row | limit | worst figure | where | netlist |
 |---|---|---|---|---|
@@ -47,6 +47,7 @@ Figures from the clean-clone .ci/run of commit 439761d on 2026-12-23 (SIGNOFF OP
 | setup_slack | at least 0 ns | 298 ns | tt | configured |
 | hold_slack | at least 0 ns | 0.142 ns | tt | configured |
 | flow_violations | at most 0 | 0 | tt | configured |
+| gate_level_pulse (project) | at most 5 % | not run |  |  |
 | safe_vddl_hold (project) | at most 1 % | 0 % | tt | schematic |
 | safe_vddl_ramp (project) | at most 1 % | 0 % | tt | schematic |
 | safe_pd (project) | at most 1 % | 0 % | tt | schematic |
@@ -62,7 +63,6 @@ Figures from the clean-clone .ci/run of commit 439761d on 2026-12-23 (SIGNOFF OP
 | bus_dnl (project) | at most 0.5 LSB | 0.0313 LSB | fast_hot sample 4 | schematic |
 | bus_fs_error_typical (project) | at most 2 % | 0.0145 % | tt | schematic |
 | bus_fs_error (project) | at most 5 % | 0.0236 % | slow_cold | schematic |
-| gate_level_pulse (project) | at most 5 % | not run |  |  |
 
 <!-- end of results table -->
 
@@ -140,28 +140,28 @@ The table gives the CPU time of each bench in the whole run that gave the result
 
 | bench | runs | CPU time a run | CPU minutes in all |
 |---|---|---|---|
-| clamp_release | 3 | 1 s | 0.1 |
-| clamp_trip | 20 | 14 s a sample | 4.6 |
-| code_path | 3 | 8 min 45 s | 25.2 |
-| dnl | 120 | 5 s a sample | 11.8 |
-| dnl_bus | 18 | 10 s a sample | 3.9 |
-| flow | 1 | 2 min 9 s | 2.1 |
-| gate_pulse | 1 | 12 min 11 s | 12.2 |
-| headroom | 1 | 47 s at slow_cold (not run at tt) | 0.8 |
-| level_shifter | 100 | 7 s a sample at slow_cold (not run at tt) | 11.0 |
-| logic | 1 | 1 s | 0.0 |
-| model | 3 | 49 s | 2.4 |
-| power_down | 1 | 4 min 36 s at fast_hot (not run at tt) | 4.6 |
-| pulse | 3 | 9 min 43 s | 29.5 |
-| safe_en_low | 3 | 2 min 23 s | 7.0 |
-| safe_pd | 3 | 12 min 14 s | 35.9 |
-| safe_vddh_ramp | 3 | 34 s | 1.4 |
-| safe_vddl_hold | 3 | 3 min 3 s | 9.0 |
-| safe_vddl_ramp | 3 | 5 min 53 s | 17.6 |
-| settle | 3 | 34 s | 1.7 |
-| stability | 3 | 2 min 26 s | 8.1 |
-| startup | 3 | 1 min 1 s | 2.8 |
-| whole run | 299 |  | 191.5 |
+| clamp_release | 3 | 1 s | 0.0 |
+| clamp_trip | 20 | 12 s a sample | 3.9 |
+| code_path | 3 | 7 min 14 s | 21.3 |
+| dnl | 120 | 4 s a sample | 8.9 |
+| dnl_bus | 18 | 8 s a sample | 3.1 |
+| flow | 1 | 1 min 36 s | 1.6 |
+| gate_pulse | 1 | 12 min 44 s | 12.7 |
+| headroom | 1 | 40 s at slow_cold (not run at tt) | 0.7 |
+| level_shifter | 100 | 5 s a sample at slow_cold (not run at tt) | 8.6 |
+| logic | 1 | 0 s | 0.0 |
+| model | 3 | 42 s | 2.1 |
+| power_down | 1 | 3 min 37 s at fast_hot (not run at tt) | 3.6 |
+| pulse | 3 | 7 min 24 s | 22.1 |
+| safe_en_low | 3 | 1 min 57 s | 5.7 |
+| safe_pd | 3 | 10 min 17 s | 29.9 |
+| safe_vddh_ramp | 3 | 21 s | 1.1 |
+| safe_vddl_hold | 3 | 2 min 22 s | 6.9 |
+| safe_vddl_ramp | 3 | 4 min 42 s | 14.0 |
+| settle | 3 | 29 s | 1.4 |
+| stability | 3 | 1 min 55 s | 6.2 |
+| startup | 3 | 43 s | 2.2 |
+| whole run | 299 |  | 156.0 |
 
 <!-- end of cpu table -->
 
