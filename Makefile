@@ -56,7 +56,7 @@ build/layout/dac_core_bus.spice: layout/bus_resistance.py build/gds/dac_core.gds
 	signoff extract signoff/dac_core.toml dac_core
 	$(PYTHON_EXE) layout/bus_resistance.py
 
-pulse: setup rtl model
+pulse: setup rtl model layout
 	signoff sim $(CONFIG) pulse --corner tt
 	$(PYTHON) -m measure.plot_pulse $(PULSE_RUN)/pulse.txt doc/plots/pulse_tt.png
 
