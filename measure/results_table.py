@@ -1,6 +1,7 @@
 import argparse
 import csv
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -57,8 +58,26 @@ def number(value):
     return f"{value:.3g}" if value != 0 else "0"
 
 
-def table_rows(rows, values):
-    """One line for each spec row: its limit, its worst figure over what the run holds, where and on what netlist."""
+STOP = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
+
+
+def stop_reason(runs, bench):
+    """What a bench that ran without giving a figure says about it: None when it has no run folders in the run."""
+    folder = Path(runs) / bench
+    logs = sorted(folder.glob("*/run.log")) if folder.is_dir() else []
+    if not logs:
+        return None
+    for log in logs:
+        found = STOP.search(log.read_text(errors="replace"))
+        if found:
+            return f"no value, ngspice stopped on a timestep at {float(found.group(1)) * 1e6:.3g} us in {log.parent.name}"
+    return "no value"
+
+
+def table_rows(rows, values, runs=None):
+    """One line for each spec row: its limit, its worst figure over what the run holds, where and on what netlist.
+
+    A row without figures reads "no value" where its bench has run folders in runs, and "not run" elsewhere."""
     known = {row["name"] for row in rows}
     unknown = sorted(set(values) - known)
     if unknown:
@@ -78,7 +97,8 @@ def table_rows(rows, values):
             bound = f"at least {number(low * scale)} {unit}".strip()
         figures = values.get(row["name"])
         if not figures:
-            lines.append((name, bound, "not run", "", ""))
+            reason = stop_reason(runs, row["figure"].split(".")[0]) if runs else None
+            lines.append((name, bound, reason or "not run", "", ""))
             continue
         # the worst figure is the one with the least room to its nearer limit, negative when outside
         value, where, netlist = min(figures, key=lambda figure: min(figure[0] - low, high - figure[0]))
@@ -177,7 +197,7 @@ def main():
     try:
         if not arguments.run.strip():
             raise MeasureError("the run that made the figures is not named")
-        lines = table_rows(read_rows(arguments.config), read_values(arguments.values))
+        lines = table_rows(read_rows(arguments.config), read_values(arguments.values), arguments.runs)
         write_table(arguments.readme, render(lines, arguments.run))
         if arguments.datasheet:
             write_table(arguments.datasheet, render_rst(lines, arguments.run), RST_START, RST_END)

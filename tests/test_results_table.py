@@ -132,3 +132,16 @@ def test_command_bench_figures_read_as_configured(tmp_path):
     path.write_text("row,where,value,unit,netlist\nlogic_bench,tt,0.0,,guessed\n")
     with pytest.raises(MeasureError):
         read_values(path)
+
+
+def test_row_of_a_bench_that_ran_without_a_figure_reads_no_value(tmp_path):
+    rows = read_rows(f"{CASES}/config.toml")
+    values = {"phase_margin": [(79.5, "fast_hot", "schematic")]}
+    assert {line[0]: line for line in table_rows(rows, values, tmp_path)}["code_path (project)"][2] == "not run"
+    stopped = tmp_path / "code_path" / "fast_hot"
+    stopped.mkdir(parents=True)
+    (stopped / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 3.15e-05, timestep = 2.5e-20\n")
+    line = {line[0]: line for line in table_rows(rows, values, tmp_path)}["code_path (project)"]
+    assert line[2:] == ("no value, ngspice stopped on a timestep at 31.5 us in fast_hot", "", "")
+    (stopped / "run.log").write_text("Error: no such vector iload\n")
+    assert {line[0]: line for line in table_rows(rows, values, tmp_path)}["code_path (project)"][2] == "no value"
