@@ -1,4 +1,5 @@
 * one release and full-scale pulse through the VDDL header and the sequencer as kit cells
+.param pd_released=1
 .include gate_site.sp
 
 .save v(pd) v(we) v(ce) i(vload) i(viref) i(vddh_meter) i(vddl_meter)
@@ -6,7 +7,7 @@
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 106u 0 20n uic
+tran 5n 94u 0 20n uic
 let iload = i(vload)
 let iref = i(viref)
 let pd = v(pd)

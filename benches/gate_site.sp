@@ -1,4 +1,4 @@
-* the site with the sequencer as kit cells, supplies up with PD high, released at 15.5 us
+* the site with the sequencer as kit cells, supplies up with PD high
 .include ../spice/stim_driver_gates.spice
 .include parts.sp
 
@@ -11,9 +11,15 @@ vddl_meter vddl_src vddl 0
 xref iref_src vddh_src reference_mirror
 viref iref_src iref 0
 
-* controller, PD released 5 ns after a rising edge
-vclk clk 0 pulse(0 {vddl} 0.5u 1n 1n 0.499u 1u)
-vpd pd 0 pwl(0 {vddl} 15.505u {vddl} 15.506u 0)
+* controller, PD released 5 ns after a rising edge where the deck sets pd_released
+* the clock is a pwl with every edge listed, because at the pulse source's 31st rising edge the run of this
+* site stopped at every option tried, and the pwl clock goes through
+.include gate_clock.sp
+.if (pd_released)
+vpd pd 0 pwl(0 {vddl} 5.505u {vddl} 5.506u 0)
+.else
+vpd pd 0 {vddl}
+.endif
 ven en 0 {vddl}
 vcode code 0 {vddl}
 
@@ -33,8 +39,7 @@ c_busy busy 0 50f
 vload we_load we 0
 xload we_load ce electrode_load
 
-* ngspice sets trtol to 1 for the d_cosim decks. this one has no XSPICE device, and at the default
-* of 7 it stops with "timestep too small" on the switched rail as the header turns on. with trtol 1 it
-* stops at a clock edge 2.5 to 4 us after the release, which the tighter charge tolerance cures.
-* the looser reltol of the other long site decks gave the same power-down currents to 0.2%
-.option trtol=1 chgtol=1e-16 itl4=100 reltol=1e-3
+* cshunt puts 0.1 fF from every node to ground. without it a newton iterate at a flip-flop node of the
+* switched logic, unpowered while the clock runs, took a psp device to the log of a negative number, and ngspice
+* carries that nan into every retry until the step is too small
+.option cshunt=1e-16

@@ -1,4 +1,5 @@
 * supply and reference pin currents of the site in power-down, sequencer as kit cells, clock running
+.param pd_released=0
 .include gate_site.sp
 
 .save i(vddh_meter) i(vddl_meter) i(viref)
