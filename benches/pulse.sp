@@ -23,10 +23,16 @@ xload we_load ce electrode_load
 
 .save v(pd) v(we) v(ce) i(vload) i(viref) i(vddh_meter) i(vddl_meter)
 
+* the looser reltol gave the same pulse, charge and power figures to three digits at every corner.
+* cshunt puts 0.1 fF from every node to ground. without it a newton iterate at a high-impedance node, such as
+* the clamp's pull-up stack, can take a psp device to the log of a negative number, and ngspice carries that
+* nan into every retry until the step is too small
+.option reltol=1e-3 cshunt=1e-16
+
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 98u 0 20n uic
+tran 5n 98u 0 100n uic
 let iload = i(vload)
 let iref = i(viref)
 let pd = v(pd)

@@ -19,13 +19,16 @@ xload we_load ce electrode_load
 .save v(pd) v(vddl) i(viref) i(vload)
 
 * currents here are judged to 1% of full scale or to 0.5 LSB, so the looser reltol is used; it takes about
-* 30% less cpu time than the site-wide 1e-4 and gave the same figures to three digits
-.option reltol=1e-3
+* 30% less cpu time than the site-wide 1e-4 and gave the same figures to three digits.
+* cshunt puts 0.1 fF from every node to ground. without it a newton iterate at a high-impedance node, such as
+* the clamp's pull-up stack, can take a psp device to the log of a negative number, and ngspice carries that
+* nan into every retry until the step is too small
+.option reltol=1e-3 cshunt=1e-16
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 40u 0 20n uic
+tran 5n 40u 0 100n uic
 let iload = i(vload)
 let iref = i(viref)
 let pd = v(pd)
