@@ -106,8 +106,8 @@ the key of its open item in ``signoff/pending`` is given instead.
        switched logic is held in reset until the first falling clock edge after PD falls, and its outputs are
        isolated until then.
      - Case ``header_turn_on`` of the sequencer's testbench (switched outputs unknown for 20 ns after the release),
-       row ``logic_bench``. The project row ``gate_level_pulse`` runs one release and pulse with the sequencer as kit
-       cells behind its header, and gives no value yet because ngspice stops on a timestep during the pulse.
+       row ``logic_bench``. The project row ``gate_level_pulse`` runs one release and full-scale pulse with the
+       sequencer as kit cells behind its header at tt, and reads the pulse error against its specification.
    * - S2
      - high
      - Code bits reversed between the sequencer and the DAC pass every bench that runs at code 0 or 63, yet code 1

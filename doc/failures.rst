@@ -243,3 +243,20 @@ Gate-level pulse stopped on a timestep
    of 1e-16 and trtol 1 moved the stop from the header's turn-on to 16 us after the release at tt and 26 us at
    fast_hot, but no setting tried carried the deck through the pulse. The power-down currents are taken from a
    deck of the same site that stops before the release, and the row of the release and pulse stays open.
+
+NaN from a Newton iterate stopped the long decks
+   The gate-level release and pulse stopped at 31.5 us at tt whatever the release time, the clock pin's load, the
+   clock's edges, the step limit or the tolerances, and other settings moved the stop to 1.6, 2.8 or 5.5 us. With
+   ``set ngdebug`` every stop showed a node that had gone NaN, and the node named in the message was only the first
+   in the netlist. With floating-point traps enabled under gdb, the first NaN came from the log of a negative number
+   inside a psp103 evaluation: in the clamp's pull-up device ``xmp_pullup18`` as the clamp tripped (the pulse deck at
+   reltol 1e-3 and a 100 ns step limit), and in the flip-flops of the switched logic's ``level`` register, once while
+   the logic was unpowered with its clock running and once at the 31st clock edge. ngspice does not restore the last
+   good solution after a failed iterate, so every retry starts from the NaN and the step shrinks until it is too
+   small. ``.option cshunt=1e-16``, 0.1 fF from every node to ground, damps the iterates at these high-impedance
+   nodes, and the pulse deck then runs at reltol 1e-3 and a 100 ns step limit with the same figures in about half
+   the CPU time. pulse, safe_pd, code_path, safe_en_low and safe_vddh_ramp now run that way, and gave the same
+   figures at every corner. safe_vddl_hold and safe_vddl_ramp still stopped with it as VDDL fell, and keep their
+   earlier settings. At the 31st edge of the pulse source the gate-level deck still stopped with cshunt (and at
+   reltol 1e-3 it stopped at the release), and at reltol 1e-4 it went through with the clock written as a pwl with
+   every edge listed, so the gate-level decks take their clock from ``benches/gate_clock.sp``.
