@@ -117,7 +117,7 @@ their reasons in ``signoff/pending``.
 
 .. results table: written by measure/results_table.py from a run's values.csv, do not edit
 
-Figures from the clean-clone .ci/run of commit c0a3e47 on 2026-12-23 (SIGNOFF OPEN, 22 min 1 s of wall time on 8 cores). Each is the worst over the corners and samples that its row names.
+Figures from the clean-clone .ci/run of commit 165b8be on 2026-12-23 (SIGNOFF OPEN, 32 min 0 s of wall time on 8 cores). Each is the worst over the corners and samples that its row names.
 
 .. list-table::
    :header-rows: 1
@@ -129,12 +129,12 @@ Figures from the clean-clone .ci/run of commit c0a3e47 on 2026-12-23 (SIGNOFF OP
      - netlist
    * - pulse_typical
      - at most 2 %
-     - 0.0294 %
+     - 0.0297 %
      - tt
      - schematic
    * - pulse
      - at most 5 %
-     - 0.0305 %
+     - 0.0306 %
      - fast_hot
      - schematic
    * - dnl
@@ -154,7 +154,7 @@ Figures from the clean-clone .ci/run of commit c0a3e47 on 2026-12-23 (SIGNOFF OP
      - schematic
    * - residual_charge (stretch)
      - at most 0.1 %
-     - 0.0362 %
+     - 0.0361 %
      - fast_hot
      - schematic
    * - headroom
@@ -179,7 +179,7 @@ Figures from the clean-clone .ci/run of commit c0a3e47 on 2026-12-23 (SIGNOFF OP
      - schematic
    * - pd_current (stretch)
      - at most 50 nA
-     - 459 nA, missed
+     - 460 nA, missed
      - fast_hot
      - schematic
    * - phase_margin
@@ -224,9 +224,9 @@ Figures from the clean-clone .ci/run of commit c0a3e47 on 2026-12-23 (SIGNOFF OP
      - configured
    * - gate_level_pulse (project)
      - at most 5 %
-     - not run
-     -
-     -
+     - 0.0294 %
+     - tt
+     - schematic
    * - safe_vddl_hold (project)
      - at most 1 %
      - 0 %
@@ -244,12 +244,12 @@ Figures from the clean-clone .ci/run of commit c0a3e47 on 2026-12-23 (SIGNOFF OP
      - schematic
    * - safe_en_low (project)
      - at most 1 %
-     - 9.7e-10 %
-     - slow_cold
+     - 5.7e-09 %
+     - fast_hot
      - schematic
    * - safe_vddh_ramp (project)
      - at most 1 %
-     - 8.54e-05 %
+     - 0.000132 %
      - slow_cold
      - schematic
    * - code_path (project)
@@ -335,7 +335,7 @@ range, and PD must be held high until then for the first release to deliver a pu
 its value by 1.5 us and release PD at 5.5 us.
 
 In power-down the sequencer's switched logic is unpowered, and the power_down bench (fast_hot, clock running, sequencer
-as kit cells behind its header) reads 68.7 nA from VDDH and 390 nA from VDDL, 459 nA in all, against the 50 nA of the
+as kit cells behind its header) reads 68.7 nA from VDDH and 391 nA from VDDL, 460 nA in all, against the 50 nA of the
 stretch row. The clamp draws about 58 nA of the VDDH share. The IREF pin still takes 8.04 uA in power-down, because
 the site shunts the reference to VSS and does not turn it off, so the controller should turn the reference off
 itself.
@@ -450,5 +450,5 @@ Open items
 ----------
 
 The rows still missed stand in ``signoff/pending`` with their reasons: the clamp's rising trip at VDDH 3.6 V and its
-current, the power-down current (stretch), and the release and pulse with the sequencer as kit cells, which gave no
-value because ngspice stopped on a timestep during the pulse.
+current, and the power-down current (stretch). The release and pulse with the sequencer as kit cells behind its
+header (``gate_level_pulse``) is met at tt.

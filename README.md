@@ -24,21 +24,21 @@ The table below is written by `measure/results_table.py` (`make results RUNS=...
 
 <!-- results table: written by measure/results_table.py from a run's values.csv, do not edit -->
 
-Figures from the clean-clone .ci/run of commit c0a3e47 on 2026-12-23 (SIGNOFF OPEN, 22 min 1 s of wall time on 8 cores). Each is the worst over the corners and samples that its row names.
+Figures from the clean-clone .ci/run of commit 165b8be on 2026-12-23 (SIGNOFF OPEN, 32 min 0 s of wall time on 8 cores). Each is the worst over the corners and samples that its row names.
 
 | row | limit | worst figure | where | netlist |
 |---|---|---|---|---|
-| pulse_typical | at most 2 % | 0.0294 % | tt | schematic |
-| pulse | at most 5 % | 0.0305 % | fast_hot | schematic |
+| pulse_typical | at most 2 % | 0.0297 % | tt | schematic |
+| pulse | at most 5 % | 0.0306 % | fast_hot | schematic |
 | dnl | at most 0.5 LSB | 0.0769 LSB | tt sample 22 | schematic |
 | fs_sigma | at most 1 % | 0.337 % | slow_cold, sigma/mean of 40 samples | schematic |
 | net_charge | at most 0.5 % | 0.052 % | fast_hot | schematic |
-| residual_charge (stretch) | at most 0.1 % | 0.0362 % | fast_hot | schematic |
+| residual_charge (stretch) | at most 0.1 % | 0.0361 % | fast_hot | schematic |
 | headroom | at most 2 % | 0.0137 % | slow_cold | schematic |
 | settle | at most 5 us | 2.08 us | slow_cold | schematic |
 | level_shift | at most 20 ns | 4.71 ns | slow_cold vdd=3.6 sample 25 | schematic |
 | overhead_power | at most 220 uW | 152 uW | tt | schematic |
-| pd_current (stretch) | at most 50 nA | 459 nA, missed | fast_hot | schematic |
+| pd_current (stretch) | at most 50 nA | 460 nA, missed | fast_hot | schematic |
 | phase_margin | at least 60 deg | 71.7 deg | fast_hot | schematic |
 | startup | at most 3 us | 0.638 us | slow_cold | schematic |
 | model_agreement | at most 2 % | 0.0414 % | fast_hot | schematic |
@@ -47,12 +47,12 @@ Figures from the clean-clone .ci/run of commit c0a3e47 on 2026-12-23 (SIGNOFF OP
 | setup_slack | at least 0 ns | 298 ns | tt | configured |
 | hold_slack | at least 0 ns | 0.142 ns | tt | configured |
 | flow_violations | at most 0 | 0 | tt | configured |
-| gate_level_pulse (project) | at most 5 % | not run |  |  |
+| gate_level_pulse (project) | at most 5 % | 0.0294 % | tt | schematic |
 | safe_vddl_hold (project) | at most 1 % | 0 % | tt | schematic |
 | safe_vddl_ramp (project) | at most 1 % | 0 % | tt | schematic |
 | safe_pd (project) | at most 1 % | 0 % | tt | schematic |
-| safe_en_low (project) | at most 1 % | 9.7e-10 % | slow_cold | schematic |
-| safe_vddh_ramp (project) | at most 1 % | 8.54e-05 % | slow_cold | schematic |
+| safe_en_low (project) | at most 1 % | 5.7e-09 % | fast_hot | schematic |
+| safe_vddh_ramp (project) | at most 1 % | 0.000132 % | slow_cold | schematic |
 | code_path (project) | at most 0.5 LSB | 0.0805 LSB | fast_hot | schematic |
 | iref_headroom (project) | at least 0.3 V | 0.841 V | slow_cold | schematic |
 | clamp_rise_margin (project) | at least 30 mV | 54.2 mV | slow_cold sample 3 | schematic |
@@ -66,7 +66,7 @@ Figures from the clean-clone .ci/run of commit c0a3e47 on 2026-12-23 (SIGNOFF OP
 
 <!-- end of results table -->
 
-dac_core is drawn (layout/dac_core.py, `make layout`), and every bench that holds it simulates its capacitance-only extraction. Its own configuration, signoff/dac_core.toml, holds DRC, LVS, the extraction and one row on the core alone. In the same run it ended in SIGNOFF PASS: no DRC error in the kit's KLayout deck, LVS matched, fs_ratio read 0.998 (limits 0.99 to 1.01) on the extraction at tt, and the planted layout fault was caught by LVS. The site's configuration holds three more planted faults, and the run caught each: a compensation capacitor ten times too large by the settle row, an inverted keep-switch gate by model_agreement, and an arm latch without its reset by the sequencer's testbench. Every other block is still simulated from its schematic with estimated wire loads. signoff labels the figures of the model, logic and flow benches, which are commands, configured. pd_current is taken with the sequencer as kit cells behind its VDDL header. The gate-level release and pulse (gate_level_pulse) gave no value, because ngspice stopped on a timestep during the pulse, and it stands in `signoff/pending`.
+dac_core is drawn (layout/dac_core.py, `make layout`), and every bench that holds it simulates its capacitance-only extraction. Its own configuration, signoff/dac_core.toml, holds DRC, LVS, the extraction and one row on the core alone. In the same run it ended in SIGNOFF PASS: no DRC error in the kit's KLayout deck, LVS matched, fs_ratio read 0.998 (limits 0.99 to 1.01) on the extraction at tt, and the planted layout fault was caught by LVS. The site's configuration holds three more planted faults, and the run caught each: a compensation capacitor ten times too large by the settle row, an inverted keep-switch gate by model_agreement, and an arm latch without its reset by the sequencer's testbench. Every other block is still simulated from its schematic with estimated wire loads. signoff labels the figures of the model, logic and flow benches, which are commands, configured. pd_current is taken with the sequencer as kit cells behind its VDDL header, and read 459.6 nA at fast_hot (68.7 nA from VDDH, 390.9 nA from VDDL). The gate-level release and pulse (gate_level_pulse) runs the sequencer as kit cells behind its header from power-down through one full-scale pulse at tt. Its deck takes its clock from `benches/gate_clock.sp`, a pwl with every edge listed that `benches/gate_clock.py` writes, because the run stopped at the 31st edge of ngspice's pulse source under every setting tried (Design failures).
 
 ![dac_core as drawn](doc/plots/dac_core_layout.png)
 
@@ -141,28 +141,30 @@ The table gives the CPU time of each bench in the whole run that gave the result
 | bench | runs | CPU time a run | CPU minutes in all |
 |---|---|---|---|
 | clamp_release | 3 | 1 s | 0.0 |
-| clamp_trip | 20 | 12 s a sample | 3.9 |
-| code_path | 3 | 7 min 14 s | 21.3 |
-| dnl | 120 | 4 s a sample | 8.9 |
-| dnl_bus | 18 | 8 s a sample | 3.1 |
-| flow | 1 | 1 min 36 s | 1.6 |
-| gate_pulse | 1 | 12 min 44 s | 12.7 |
-| headroom | 1 | 40 s at slow_cold (not run at tt) | 0.7 |
-| level_shifter | 100 | 5 s a sample at slow_cold (not run at tt) | 8.6 |
+| clamp_trip | 20 | 15 s a sample | 4.6 |
+| code_path | 3 | 8 min 12 s | 23.2 |
+| dnl | 120 | 5 s a sample | 10.6 |
+| dnl_bus | 18 | 9 s a sample | 3.3 |
+| flow | 1 | 2 min 2 s | 2.0 |
+| gate_pulse | 1 | 23 min 46 s | 23.8 |
+| headroom | 1 | 45 s at slow_cold (not run at tt) | 0.8 |
+| level_shifter | 100 | 6 s a sample at slow_cold (not run at tt) | 10.1 |
 | logic | 1 | 0 s | 0.0 |
-| model | 3 | 42 s | 2.1 |
-| power_down | 1 | 3 min 37 s at fast_hot (not run at tt) | 3.6 |
-| pulse | 3 | 7 min 24 s | 22.1 |
-| safe_en_low | 3 | 1 min 57 s | 5.7 |
-| safe_pd | 3 | 10 min 17 s | 29.9 |
-| safe_vddh_ramp | 3 | 21 s | 1.1 |
-| safe_vddl_hold | 3 | 2 min 22 s | 6.9 |
-| safe_vddl_ramp | 3 | 4 min 42 s | 14.0 |
-| settle | 3 | 29 s | 1.4 |
-| stability | 3 | 1 min 55 s | 6.2 |
-| startup | 3 | 43 s | 2.2 |
-| whole run | 299 |  | 156.0 |
+| model | 3 | 54 s | 2.8 |
+| power_down | 1 | 2 min 38 s at fast_hot (not run at tt) | 2.6 |
+| pulse | 3 | 5 min 16 s | 15.2 |
+| safe_en_low | 3 | 2 min 25 s | 7.1 |
+| safe_pd | 3 | 12 min 24 s | 35.7 |
+| safe_vddh_ramp | 3 | 11 s | 0.6 |
+| safe_vddl_hold | 3 | 3 min 3 s | 9.1 |
+| safe_vddl_ramp | 3 | 6 min 33 s | 19.5 |
+| settle | 3 | 36 s | 1.6 |
+| stability | 3 | 2 min 14 s | 7.9 |
+| startup | 3 | 55 s | 2.7 |
+| whole run | 299 |  | 183.3 |
 
 <!-- end of cpu table -->
 
-Five stim_driver benches whose currents are judged to 1% of full scale or to 0.5 LSB (safe_pd, safe_vddl_hold, safe_en_low, safe_vddh_ramp and code_path) set `.option reltol=1e-3` over the site-wide 1e-4 of the `[spice]` options. safe_vddl_ramp did too until it stopped with "timestep too small" at fast_hot as VDDL came back, and it now runs at 1e-4. In a run of those six benches at every corner this cut their CPU time from 145 to 103 minutes and gave the same figures to three digits.
+The same run took 187 CPU-minutes in all by `/usr/bin/time` around `.ci/run` (11,167 s user and 79 s system), of which the fault phase took 91 s of wall time on 8 cores. That is over the budget of 150 CPU-minutes that keeps a 2-core machine well inside 120 minutes, and the wall time is 2 minutes over the 30 that CI aims at. Against the run of c0a3e47, the benches that did not change ran 1.2 to 1.4 times as long here (safe_vddl_hold 9.1 against 6.9 CPU-minutes, dnl 10.6 against 8.9), so the two runs' machines or loads differ. In scratch runs on this machine, not kept, the pulse deck at tt took 351 s with its new settings against about 700 s with the old, and the full gate-level pulse took 24 CPU-minutes where its run had stopped after 13. The miss stands in `signoff/pending` as `ci_cpu_budget`.
+
+The pulse, safe_pd, code_path, safe_en_low and safe_vddh_ramp decks set `.option reltol=1e-3 cshunt=1e-16` over the site-wide reltol of 1e-4 of the `[spice]` options, with a step limit of 100 ns. cshunt puts 0.1 fF from every node to ground, which keeps a Newton iterate at a high-impedance node from taking a psp103 evaluation to a NaN that ngspice would carry into every retry. In a run of those decks at every corner the figures agreed with the earlier settings to three digits. safe_vddl_hold (reltol 1e-3) and safe_vddl_ramp (reltol 1e-4) keep a 20 ns step limit and no cshunt, because with it both stopped as VDDL fell. The gate-level decks keep the site-wide reltol and set cshunt.
