@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 # writes benches/gate_clock.sp, the clock of the gate-level decks as one pwl with every edge listed
-import sys
 from pathlib import Path
 
 FIRST_RISE_US = 0.5
@@ -33,5 +32,4 @@ def deck():
 
 
 if __name__ == "__main__":
-    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("gate_clock.sp")
-    target.write_text(deck())
+    Path(__file__).with_name("gate_clock.sp").write_text(deck())
