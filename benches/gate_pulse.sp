@@ -4,10 +4,11 @@
 
 .save v(pd) v(we) v(ce) i(vload) i(viref) i(vddh_meter) i(vddl_meter)
 
+* the run stopped on a nan iterate with a 100 ns step limit 2.8 us in, and went through with 50 ns
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 94u 0 20n uic
+tran 5n 94u 0 50n uic
 let iload = i(vload)
 let iref = i(viref)
 let pd = v(pd)

@@ -22,10 +22,17 @@ xload we_load ce electrode_load
 * 30% less cpu time than the site-wide 1e-4 and gave the same figures to three digits
 .option reltol=1e-3
 
+* xspice lowers trtol to 1 in a deck with digital parts. the supplies come up at that tolerance, because a newton
+* iterate of the power-up from zero can otherwise take a psp device to a nan. the rest of the run goes on at the
+* default trtol of 7, which took about a third less cpu time at every corner
 .control
 set wr_singlescale
 set wr_vecnames
+stop when time > 4u
 tran 5n 50u 0 20n uic
+delete all
+set xtrtol=7
+resume
 let iload = i(vload)
 let iref = i(viref)
 let pd = v(pd)

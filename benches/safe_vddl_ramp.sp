@@ -18,12 +18,26 @@ xload we_load ce electrode_load
 
 .save v(pd) v(vddl) i(viref) i(vload)
 
-* this case keeps the site-wide reltol, because at 1e-3 it stopped at fast_hot as VDDL came back
-
+* this case keeps the site-wide reltol, because at 1e-3 it stopped at fast_hot as VDDL came back.
+* xspice lowers trtol to 1 in a deck with digital parts. the power-up and the VDDL ramps run at that tolerance,
+* because at the default of 7 a newton iterate stopped the run at fast_hot as VDDL came back; the quiet stretches
+* between them run at 7
 .control
 set wr_singlescale
 set wr_vecnames
+stop when time > 4u
 tran 5n 70u 0 20n uic
+delete all
+set xtrtol=7
+stop when time > 19u
+resume
+delete all
+set xtrtol=1
+stop when time > 41u
+resume
+delete all
+set xtrtol=7
+resume
 let iload = i(vload)
 let iref = i(viref)
 let pd = v(pd)

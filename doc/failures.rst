@@ -260,3 +260,22 @@ NaN from a Newton iterate stopped the long decks
    earlier settings. At the 31st edge of the pulse source the gate-level deck still stopped with cshunt (and at
    reltol 1e-3 it stopped at the release), and at reltol 1e-4 it went through with the clock written as a pwl with
    every edge listed, so the gate-level decks take their clock from ``benches/gate_clock.sp``.
+
+Long decks spent their time at the clock edges
+   The whole run took 176 to 187 CPU-minutes, over its budget of 150. In the pulse-length decks about three quarters
+   of the time points lay within 20 ns of a clock edge. XSPICE lowers trtol to 1 in any deck with digital parts, and
+   after each corner of the clock source ngspice restarts its step at a tenth of the last one, so a quiet half-cycle
+   took 43 points, each of about five Newton iterations of 8 ms. At trtol 2, 3, 5 and 7 (``set xtrtol``) the power-up
+   from zero stopped with "timestep too small" (at 4 it went through), so the decks now stop at 4 us, after the
+   supplies are up, and resume at trtol 7. In safe_vddl_ramp a run at trtol 7 stopped at fast_hot as VDDL came back,
+   so the VDDL ramps run at trtol 1 and only the quiet stretches at 7. With a 200 ns step limit as well, safe_pd,
+   code_path, pulse and safe_en_low took 43 to 49% less CPU time at every corner. Their judged figures moved by at
+   most 0.01 percentage points (the pulse's phase widths and net charge) or 1e-5 LSB. A clock without corners (a
+   smooth tanh of a sine) stopped with "timestep too small" in 9 of 18 runs and moved the stim delay by 25 ns at
+   slow_cold, so it was not kept. The gate-level pulse, which stopped 2.8 us in with a 100 ns step limit, runs at 50
+   ns instead of 20 ns.
+
+Safe-state measure read a stopped run
+   A run of safe_vddl_ramp that ngspice stopped at 39.8 us still read 0 % drive, because the measure took the last
+   time of the record as the end of its forbidden interval. The measure now takes the deck's stop time and fails on
+   a record that ends before it.

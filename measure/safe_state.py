@@ -10,6 +10,7 @@ SERIES_CAPACITANCE = 1 / (1 / 10e-9 + 1 / 10e-9 + 1 / 100e-9)
 TISSUE_RESISTANCE = 10e3
 REACTION = 2e-6
 VDDL_GOOD = 1.0
+END_SLACK = 1e-9
 
 
 def forbidden_windows(t, pd, vddl_rail, vddl, rule):
@@ -59,8 +60,11 @@ def outside_share(t, drive, full_scale, windows):
     return worst / full_scale * 100
 
 
-def safe_figures(t, current, iref, pd, vddl_rail, vddl, rule):
+def safe_figures(t, current, iref, pd, vddl_rail, vddl, rule, end):
     t, current = np.asarray(t, float), np.asarray(current, float)
+    # a run that ngspice stopped early still writes its table, and the check must not pass on what is left
+    if t[-1] < end - END_SLACK:
+        raise MeasureError(f"the record ends at {t[-1]:g} s, before the run's end at {end:g} s")
     full_scale = FULL_SCALE_PER_IREF * float(np.median(iref))
     if not full_scale > 0:
         raise MeasureError("no IREF pin current")
@@ -72,9 +76,11 @@ def safe_figures(t, current, iref, pd, vddl_rail, vddl, rule):
 def run():
     parser = argparse.ArgumentParser()
     parser.add_argument("rule", choices=["pd-high", "vddl-low", "vddl-absent", "after-release"])
-    rule = parser.parse_args().rule
+    parser.add_argument("end_us", type=float, help="stop time of the deck's transient")
+    arguments = parser.parse_args()
     wave = read_table(run_folder() / "safe.txt", ["time", "iload", "iref", "pd", "vddl"])
-    return safe_figures(wave["time"], wave["iload"], wave["iref"], wave["pd"], wave["vddl"], corner_value("vddl"), rule)
+    return safe_figures(wave["time"], wave["iload"], wave["iref"], wave["pd"], wave["vddl"], corner_value("vddl"),
+                        arguments.rule, arguments.end_us * 1e-6)
 
 
 if __name__ == "__main__":

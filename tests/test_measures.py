@@ -211,6 +211,7 @@ def test_droop_never_reaching_the_compliance_point_fails():
 # safe state
 
 SERIES = 1 / (1 / 10e-9 + 1 / 10e-9 + 1 / 100e-9)
+END = 25e-6
 
 
 def safe_case(extra=0.0, switch_resistance=300.0, stim=126e-6):
@@ -226,40 +227,47 @@ def safe_case(extra=0.0, switch_resistance=300.0, stim=126e-6):
 
 
 def test_bleed_after_power_down_reads_zero():
-    assert safe_figures(*safe_case(), 1.2, "pd-high")["outside_pct"] < 1e-3
-    assert safe_figures(*safe_case(switch_resistance=2e3), 1.2, "pd-high")["outside_pct"] < 1e-3
+    assert safe_figures(*safe_case(), 1.2, "pd-high", END)["outside_pct"] < 1e-3
+    assert safe_figures(*safe_case(switch_resistance=2e3), 1.2, "pd-high", END)["outside_pct"] < 1e-3
 
 
 def test_drive_without_stored_charge_reads_its_share():
-    assert safe_figures(*safe_case(extra=2.52e-6, stim=0.0), 1.2, "pd-high")["outside_pct"] == pytest.approx(2.0, rel=0.02)
-    assert safe_figures(*safe_case(extra=-2.52e-6, stim=0.0), 1.2, "pd-high")["outside_pct"] == pytest.approx(2.0, rel=0.02)
+    assert safe_figures(*safe_case(extra=2.52e-6, stim=0.0), 1.2, "pd-high", END)["outside_pct"] == pytest.approx(2.0, rel=0.02)
+    assert safe_figures(*safe_case(extra=-2.52e-6, stim=0.0), 1.2, "pd-high", END)["outside_pct"] == pytest.approx(2.0, rel=0.02)
 
 
 def test_drive_along_the_bleed_counts():
-    assert 3.5 < safe_figures(*safe_case(extra=-5.04e-6), 1.2, "pd-high")["outside_pct"] < 6.5
+    assert 3.5 < safe_figures(*safe_case(extra=-5.04e-6), 1.2, "pd-high", END)["outside_pct"] < 6.5
 
 
 def test_pulse_after_release_counts_with_enable_low():
-    assert safe_figures(*safe_case(), 1.2, "after-release")["outside_pct"] == pytest.approx(100, rel=1e-3)
+    assert safe_figures(*safe_case(), 1.2, "after-release", END)["outside_pct"] == pytest.approx(100, rel=1e-3)
+
+
+def test_record_cut_short_fails():
+    t = safe_case()[0]
+    assert safe_figures(*safe_case(), 1.2, "pd-high", t[-1])["outside_pct"] < 1e-3
+    with pytest.raises(MeasureError):
+        safe_figures(*safe_case(), 1.2, "pd-high", t[-1] + 100e-9)
 
 
 def test_vddl_rule_needs_a_drop():
     with pytest.raises(MeasureError):
-        safe_figures(*safe_case(), 1.2, "vddl-low")
+        safe_figures(*safe_case(), 1.2, "vddl-low", END)
 
 
 def test_vddl_absent_rule_counts_the_whole_run():
     t = np.arange(0, 30e-6, 10e-9)
     quiet = (t, np.zeros_like(t), np.full_like(t, 8e-6), np.zeros_like(t), np.zeros_like(t))
-    assert safe_figures(*quiet, 1.2, "vddl-absent")["outside_pct"] == 0
+    assert safe_figures(*quiet, 1.2, "vddl-absent", END)["outside_pct"] == 0
     early = np.where((t > 1e-6) & (t < 3e-6), 5.04e-6, 0.0)
-    assert safe_figures(t, early, *quiet[2:], 1.2, "vddl-absent")["outside_pct"] == pytest.approx(4.0, rel=0.02)
+    assert safe_figures(t, early, *quiet[2:], 1.2, "vddl-absent", END)["outside_pct"] == pytest.approx(4.0, rel=0.02)
 
 
 def test_vddl_absent_rule_needs_vddl_absent():
     t = np.arange(0, 30e-6, 10e-9)
     with pytest.raises(MeasureError):
-        safe_figures(t, np.zeros_like(t), np.full_like(t, 8e-6), np.zeros_like(t), np.full_like(t, 1.2), 1.2, "vddl-absent")
+        safe_figures(t, np.zeros_like(t), np.full_like(t, 8e-6), np.zeros_like(t), np.full_like(t, 1.2), 1.2, "vddl-absent", END)
 
 
 # waveform files
