@@ -20,13 +20,13 @@ xload we_load ce electrode_load
 
 * this case keeps the site-wide reltol, because at 1e-3 it stopped at fast_hot as VDDL came back.
 * xspice lowers trtol to 1 in a deck with digital parts. the power-up and the VDDL ramps run at that tolerance,
-* because at the default of 7 a newton iterate stopped the run at fast_hot as VDDL came back; the quiet stretches
-* between them run at 7
+* because at the default of 7 the run stopped at fast_hot as VDDL came back. the quiet stretches between them run
+* at 7, and with a 100 ns step limit the case took about a fifth less cpu time than at 20 ns
 .control
 set wr_singlescale
 set wr_vecnames
 stop when time > 4u
-tran 5n 70u 0 20n uic
+tran 5n 70u 0 100n uic
 delete all
 set xtrtol=7
 stop when time > 19u

@@ -268,12 +268,13 @@ Long decks spent their time at the clock edges
    took 43 points, each of about five Newton iterations of 8 ms. At trtol 2, 3, 5 and 7 (``set xtrtol``) the power-up
    from zero stopped with "timestep too small" (at 4 it went through), so the decks now stop at 4 us, after the
    supplies are up, and resume at trtol 7. In safe_vddl_ramp a run at trtol 7 stopped at fast_hot as VDDL came back,
-   so the VDDL ramps run at trtol 1 and only the quiet stretches at 7. With a 200 ns step limit as well, safe_pd,
-   code_path, pulse and safe_en_low took 43 to 49% less CPU time at every corner. Their judged figures moved by at
-   most 0.01 percentage points (the pulse's phase widths and net charge) or 1e-5 LSB. A clock without corners (a
-   smooth tanh of a sine) stopped with "timestep too small" in 9 of 18 runs and moved the stim delay by 25 ns at
-   slow_cold, so it was not kept. The gate-level pulse, which stopped 2.8 us in with a 100 ns step limit, runs at 50
-   ns instead of 20 ns.
+   so the VDDL ramps run at trtol 1 and only the quiet stretches at 7, with a 100 ns step limit instead of 20 ns.
+   safe_vddl_hold keeps its 20 ns, because at 100 ns it stopped at tt and at slow_cold. With a 200 ns step limit as
+   well, safe_pd, code_path, pulse and safe_en_low took 43 to 49% less CPU time at every corner. Their judged figures
+   moved by at most 0.01 percentage points (the pulse's phase widths and net charge) or 1e-5 LSB. A clock without
+   corners (a smooth tanh of a sine) stopped with "timestep too small" in 9 of 18 runs and moved the stim delay by 25
+   ns at slow_cold, so it was not kept. The gate-level pulse, which stopped 2.8 us in with a 100 ns step limit, runs
+   at 50 ns instead of 20 ns.
 
 Safe-state measure read a stopped run
    A run of safe_vddl_ramp that ngspice stopped at 39.8 us still read 0 % drive, because the measure took the last
