@@ -1,4 +1,4 @@
-* PD asserted 5 us into each phase in turn, one release for each
+* PD asserted 2 us into each phase in turn and held for 4 us, one release for each
 .include ../spice/stim_driver.spice
 .include parts.sp
 
@@ -9,9 +9,9 @@ xref iref_src vddh_src reference_mirror
 viref iref_src iref 0
 
 vclk clk 0 pulse(0 {vddl} 0.5u 1n 1n 0.499u 1u)
-vpd pd 0 pwl(0 {vddl} 5.505u {vddl} 5.506u 0 18.505u 0 18.506u {vddl} 23.505u {vddl} 23.506u 0
-+ 56.505u 0 56.506u {vddl} 61.505u {vddl} 61.506u 0 114.505u 0 114.506u {vddl} 119.505u {vddl} 119.506u 0
-+ 192.505u 0 192.506u {vddl})
+vpd pd 0 pwl(0 {vddl} 5.505u {vddl} 5.506u 0 15.505u 0 15.506u {vddl} 19.505u {vddl} 19.506u 0
++ 49.505u 0 49.506u {vddl} 53.505u {vddl} 53.506u 0 103.505u 0 103.506u {vddl} 107.505u {vddl} 107.506u 0
++ 177.505u 0 177.506u {vddl})
 ven en 0 {vddl}
 vcode code 0 {vddl}
 xsite vddh vddl iref clk pd en code code code code code code busy we ce driven_site
@@ -34,7 +34,7 @@ xload we_load ce electrode_load
 set wr_singlescale
 set wr_vecnames
 stop when time > 4u
-tran 5n 198u 0 200n uic
+tran 5n 182u 0 200n uic
 delete all
 set xtrtol=7
 resume

@@ -450,5 +450,6 @@ Open items
 ----------
 
 The rows still missed stand in ``signoff/pending`` with their reasons: the clamp's rising trip at VDDH 3.6 V and its
-current, and the power-down current (stretch). The release and pulse with the sequencer as kit cells behind its
+current, and the power-down current (stretch). The two clamp rows stand out of reach of the first-cut clamp after
+four recorded attempts, whose records are in ``doc/attempts``, so a release may carry them as unmet. The release and pulse with the sequencer as kit cells behind its
 header (``gate_level_pulse``) is met at tt.

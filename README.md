@@ -20,7 +20,7 @@ vigil_stim_driver is a hard macro for IHP SG13G2: one 3.3 V biphasic current-dri
 
 ## Results
 
-The table below is written by `measure/results_table.py` (`make results RUNS=... RUN=...`) from the values.csv of one whole sign-off run (`signoff run signoff/stim_driver.toml`, as `.ci/run` calls it), so it can't drift from the run that it names. Each figure is the worst over the corners and mismatch samples that its row names, and the last column is signoff's label of the netlist. signoff labels a figure schematic whenever any block of its bench is simulated from its schematic, so figures of benches that hold the drawn dac_core read schematic too, although dac_core itself is simulated from its extraction there. Rows, parts and faults still open are listed in `signoff/pending`, which CI prints.
+The table below is written by `measure/results_table.py` (`make results RUNS=... RUN=...`) from the values.csv of one whole sign-off run (`signoff run signoff/stim_driver.toml`, as `.ci/run` calls it), so it can't drift from the run that it names. Each figure is the worst over the corners and mismatch samples that its row names, and the last column is signoff's label of the netlist. signoff labels a figure schematic whenever any block of its bench is simulated from its schematic, so figures of benches that hold the drawn dac_core read schematic too, although dac_core itself is simulated from its extraction there. Rows, parts and faults still open are listed in `signoff/pending`, which CI prints. clamp_rise_margin_high_vddh and clamp_current stand out of reach of the first-cut clamp after four recorded attempts, whose records are in `doc/attempts` and which their rows name, so a release may carry them as unmet.
 
 <!-- results table: written by measure/results_table.py from a run's values.csv, do not edit -->
 
@@ -167,4 +167,4 @@ The table gives the CPU time of each bench in the whole run that gave the result
 
 The same run took 187 CPU-minutes in all by `/usr/bin/time` around `.ci/run` (11,167 s user and 79 s system), of which the fault phase took 91 s of wall time on 8 cores. That is over the budget of 150 CPU-minutes that keeps a 2-core machine well inside 120 minutes, and the wall time is 2 minutes over the 30 that CI aims at. Against the run of c0a3e47, the benches that did not change ran 1.2 to 1.4 times as long here (safe_vddl_hold 9.1 against 6.9 CPU-minutes, dnl 10.6 against 8.9), so the two runs' machines or loads differ. In scratch runs on this machine, not kept, the pulse deck at tt took 351 s with its new settings against about 700 s with the old, and the full gate-level pulse took 24 CPU-minutes where its run had stopped after 13. The miss stands in `signoff/pending` as `ci_cpu_budget`.
 
-The pulse, safe_pd, code_path, safe_en_low and safe_vddh_ramp decks set `.option reltol=1e-3 cshunt=1e-16` over the site-wide reltol of 1e-4 of the `[spice]` options, with a step limit of 100 ns. cshunt puts 0.1 fF from every node to ground, which keeps a Newton iterate at a high-impedance node from taking a psp103 evaluation to a NaN that ngspice would carry into every retry. In a run of those decks at every corner the figures agreed with the earlier settings to three digits. safe_vddl_hold (reltol 1e-3) and safe_vddl_ramp (reltol 1e-4) keep a 20 ns step limit and no cshunt, because with it both stopped as VDDL fell. The gate-level decks keep the site-wide reltol and set cshunt.
+The pulse, safe_pd, code_path, safe_en_low and safe_vddh_ramp decks set `.option reltol=1e-3 cshunt=1e-16` over the site-wide reltol of 1e-4 of the `[spice]` options. cshunt puts 0.1 fF from every node to ground, which keeps a Newton iterate at a high-impedance node from taking a psp103 evaluation to a NaN that ngspice would carry into every retry. XSPICE lowers trtol to 1 in any deck with digital parts, and after every corner of the clock source ngspice restarts its step from a tenth of the last one, so most of a long deck's time points fall on the clock edges. The long site decks therefore bring the supplies up at trtol 1, stop at 4 us and resume at ngspice's default trtol of 7 (`set xtrtol=7`). pulse, safe_pd, code_path and safe_en_low then run with a step limit of 200 ns. safe_vddl_hold (reltol 1e-3, no cshunt) keeps a step limit of 20 ns, because it stopped at 100 ns, and safe_vddl_ramp (reltol 1e-4, no cshunt) runs its VDDL ramps at trtol 1 and has a step limit of 100 ns. safe_vddh_ramp keeps trtol 1 and a step limit of 100 ns throughout. The gate-level decks keep the site-wide reltol and set cshunt, and the gate-level pulse has a step limit of 50 ns. Scratch runs of the new settings at every corner, which are not kept, gave the judged figures of the earlier settings within 0.01 percentage points (Design failures).
