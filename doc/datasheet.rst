@@ -117,7 +117,7 @@ their reasons in ``signoff/pending``.
 
 .. results table: written by measure/results_table.py from a run's values.csv, do not edit
 
-Figures from the clean-clone .ci/run of commit 165b8be on 2026-12-23 (SIGNOFF OPEN, 32 min 0 s of wall time on 8 cores). Each is the worst over the corners and samples that its row names.
+Figures from the clean-clone .ci/run of commit a3b1df5 on 2026-12-24 (SIGNOFF OPEN, 32 min 25 s of wall time on 8 cores). Each is the worst over the corners and samples that its row names.
 
 .. list-table::
    :header-rows: 1
@@ -129,12 +129,12 @@ Figures from the clean-clone .ci/run of commit 165b8be on 2026-12-23 (SIGNOFF OP
      - netlist
    * - pulse_typical
      - at most 2 %
-     - 0.0297 %
+     - 0.0202 %
      - tt
      - schematic
    * - pulse
      - at most 5 %
-     - 0.0306 %
+     - 0.0275 %
      - fast_hot
      - schematic
    * - dnl
@@ -149,12 +149,12 @@ Figures from the clean-clone .ci/run of commit 165b8be on 2026-12-23 (SIGNOFF OP
      - schematic
    * - net_charge
      - at most 0.5 %
-     - 0.052 %
+     - 0.049 %
      - fast_hot
      - schematic
    * - residual_charge (stretch)
      - at most 0.1 %
-     - 0.0361 %
+     - 0.0339 %
      - fast_hot
      - schematic
    * - headroom
@@ -244,7 +244,7 @@ Figures from the clean-clone .ci/run of commit 165b8be on 2026-12-23 (SIGNOFF OP
      - schematic
    * - safe_en_low (project)
      - at most 1 %
-     - 5.7e-09 %
+     - 4.24e-09 %
      - fast_hot
      - schematic
    * - safe_vddh_ramp (project)

@@ -275,7 +275,10 @@ Long decks spent their time at the clock edges
    corners (a smooth tanh of a sine) stopped with "timestep too small" in 9 of 18 runs and moved the stim delay by 25
    ns at slow_cold, so it was not kept. The gate-level pulse, which stopped 2.8 us in with a 100 ns step limit, runs
    at 50 ns instead of 20 ns. safe_pd now asserts PD 2 us into each phase and holds it for 4 us, where it took 5 us
-   for each, so the deck ends at 182 us instead of 198 us and still reads no drive at every corner.
+   for each, so the deck ends at 182 us instead of 198 us and still reads no drive at every corner. The three clean-
+   clone runs that followed these changes took 144, 150 and 168 CPU-minutes and 28 min 5 s, 29 min 12 s and 32 min 25
+   s of wall time with the same figures, and in the last most benches ran 10 to 30% slower, unchanged ones too, so
+   the budget still holds only while the machine runs at its best.
 
 Safe-state measure read a stopped run
    A run of safe_vddl_ramp that ngspice stopped at 39.8 us still read 0 % drive, because the measure took the last

@@ -24,16 +24,16 @@ The table below is written by `measure/results_table.py` (`make results RUNS=...
 
 <!-- results table: written by measure/results_table.py from a run's values.csv, do not edit -->
 
-Figures from the clean-clone .ci/run of commit 165b8be on 2026-12-23 (SIGNOFF OPEN, 32 min 0 s of wall time on 8 cores). Each is the worst over the corners and samples that its row names.
+Figures from the clean-clone .ci/run of commit a3b1df5 on 2026-12-24 (SIGNOFF OPEN, 32 min 25 s of wall time on 8 cores). Each is the worst over the corners and samples that its row names.
 
 | row | limit | worst figure | where | netlist |
 |---|---|---|---|---|
-| pulse_typical | at most 2 % | 0.0297 % | tt | schematic |
-| pulse | at most 5 % | 0.0306 % | fast_hot | schematic |
+| pulse_typical | at most 2 % | 0.0202 % | tt | schematic |
+| pulse | at most 5 % | 0.0275 % | fast_hot | schematic |
 | dnl | at most 0.5 LSB | 0.0769 LSB | tt sample 22 | schematic |
 | fs_sigma | at most 1 % | 0.337 % | slow_cold, sigma/mean of 40 samples | schematic |
-| net_charge | at most 0.5 % | 0.052 % | fast_hot | schematic |
-| residual_charge (stretch) | at most 0.1 % | 0.0361 % | fast_hot | schematic |
+| net_charge | at most 0.5 % | 0.049 % | fast_hot | schematic |
+| residual_charge (stretch) | at most 0.1 % | 0.0339 % | fast_hot | schematic |
 | headroom | at most 2 % | 0.0137 % | slow_cold | schematic |
 | settle | at most 5 us | 2.08 us | slow_cold | schematic |
 | level_shift | at most 20 ns | 4.71 ns | slow_cold vdd=3.6 sample 25 | schematic |
@@ -51,7 +51,7 @@ Figures from the clean-clone .ci/run of commit 165b8be on 2026-12-23 (SIGNOFF OP
 | safe_vddl_hold (project) | at most 1 % | 0 % | tt | schematic |
 | safe_vddl_ramp (project) | at most 1 % | 0 % | tt | schematic |
 | safe_pd (project) | at most 1 % | 0 % | tt | schematic |
-| safe_en_low (project) | at most 1 % | 5.7e-09 % | fast_hot | schematic |
+| safe_en_low (project) | at most 1 % | 4.24e-09 % | fast_hot | schematic |
 | safe_vddh_ramp (project) | at most 1 % | 0.000132 % | slow_cold | schematic |
 | code_path (project) | at most 0.5 LSB | 0.0805 LSB | fast_hot | schematic |
 | iref_headroom (project) | at least 0.3 V | 0.841 V | slow_cold | schematic |
@@ -140,31 +140,31 @@ The table gives the CPU time of each bench in the whole run that gave the result
 
 | bench | runs | CPU time a run | CPU minutes in all |
 |---|---|---|---|
-| clamp_release | 3 | 1 s | 0.0 |
-| clamp_trip | 20 | 15 s a sample | 4.6 |
-| code_path | 3 | 8 min 12 s | 23.2 |
-| dnl | 120 | 5 s a sample | 10.6 |
-| dnl_bus | 18 | 9 s a sample | 3.3 |
-| flow | 1 | 2 min 2 s | 2.0 |
-| gate_pulse | 1 | 23 min 46 s | 23.8 |
+| clamp_release | 3 | 2 s | 0.1 |
+| clamp_trip | 20 | 16 s a sample | 5.0 |
+| code_path | 3 | 6 min 24 s | 19.5 |
+| dnl | 120 | 5 s a sample | 10.3 |
+| dnl_bus | 18 | 13 s a sample | 5.6 |
+| flow | 1 | 2 min 8 s | 2.1 |
+| gate_pulse | 1 | 24 min 43 s | 24.7 |
 | headroom | 1 | 45 s at slow_cold (not run at tt) | 0.8 |
-| level_shifter | 100 | 6 s a sample at slow_cold (not run at tt) | 10.1 |
+| level_shifter | 100 | 6 s a sample at slow_cold (not run at tt) | 10.4 |
 | logic | 1 | 0 s | 0.0 |
-| model | 3 | 54 s | 2.8 |
-| power_down | 1 | 2 min 38 s at fast_hot (not run at tt) | 2.6 |
-| pulse | 3 | 5 min 16 s | 15.2 |
-| safe_en_low | 3 | 2 min 25 s | 7.1 |
-| safe_pd | 3 | 12 min 24 s | 35.7 |
-| safe_vddh_ramp | 3 | 11 s | 0.6 |
-| safe_vddl_hold | 3 | 3 min 3 s | 9.1 |
-| safe_vddl_ramp | 3 | 6 min 33 s | 19.5 |
-| settle | 3 | 36 s | 1.6 |
-| stability | 3 | 2 min 14 s | 7.9 |
-| startup | 3 | 55 s | 2.7 |
-| whole run | 299 |  | 183.3 |
+| model | 3 | 1 min 5 s | 3.3 |
+| power_down | 1 | 3 min 6 s at fast_hot (not run at tt) | 3.1 |
+| pulse | 3 | 3 min 19 s | 10.4 |
+| safe_en_low | 3 | 1 min 47 s | 5.6 |
+| safe_pd | 3 | 7 min 44 s | 24.4 |
+| safe_vddh_ramp | 3 | 17 s | 0.7 |
+| safe_vddl_hold | 3 | 2 min 32 s | 7.8 |
+| safe_vddl_ramp | 3 | 4 min 54 s | 15.3 |
+| settle | 3 | 30 s | 1.6 |
+| stability | 3 | 2 min 51 s | 9.3 |
+| startup | 3 | 1 min 5 s | 3.3 |
+| whole run | 299 |  | 163.2 |
 
 <!-- end of cpu table -->
 
-The same run took 187 CPU-minutes in all by `/usr/bin/time` around `.ci/run` (11,167 s user and 79 s system), of which the fault phase took 91 s of wall time on 8 cores. That is over the budget of 150 CPU-minutes that keeps a 2-core machine well inside 120 minutes, and the wall time is 2 minutes over the 30 that CI aims at. Against the run of c0a3e47, the benches that did not change ran 1.2 to 1.4 times as long here (safe_vddl_hold 9.1 against 6.9 CPU-minutes, dnl 10.6 against 8.9), so the two runs' machines or loads differ. In scratch runs on this machine, not kept, the pulse deck at tt took 351 s with its new settings against about 700 s with the old, and the full gate-level pulse took 24 CPU-minutes where its run had stopped after 13. The miss stands in `signoff/pending` as `ci_cpu_budget`.
+The same run took 168 CPU-minutes in all by `/usr/bin/time` around `.ci/run` (10,031 s user and 75 s system) and 32 min 25 s of wall time on 8 cores, over the budget of 150 CPU-minutes that keeps a 2-core machine well inside 120 minutes and over the 30 minutes that CI aims at. The wall time follows gate_pulse, which signoff starts about 5 minutes into the run, after the benches of the locked rows, and which finishes last. Two clean-clone runs earlier the same day, of commit a07e51b (28 min 5 s, 144 CPU-minutes) and of commit fd77553 (29 min 12 s, 150 CPU-minutes), gave the same figures, with safe_pd running 198 us where it now runs 182 us. Against the run of fd77553, most benches took 10 to 30% more CPU time in this one, unchanged ones too (stability 9.3 against 7.6 CPU-minutes, model 3.3 against 2.6), and the shorter safe_pd took the same 24.4, which points to a slower machine during this run rather than to the decks. The miss stands in `signoff/pending` as `ci_cpu_budget`.
 
 The pulse, safe_pd, code_path, safe_en_low and safe_vddh_ramp decks set `.option reltol=1e-3 cshunt=1e-16` over the site-wide reltol of 1e-4 of the `[spice]` options. cshunt puts 0.1 fF from every node to ground, which keeps a Newton iterate at a high-impedance node from taking a psp103 evaluation to a NaN that ngspice would carry into every retry. XSPICE lowers trtol to 1 in any deck with digital parts, and after every corner of the clock source ngspice restarts its step from a tenth of the last one, so most of a long deck's time points fall on the clock edges. The long site decks therefore bring the supplies up at trtol 1, stop at 4 us and resume at ngspice's default trtol of 7 (`set xtrtol=7`). pulse, safe_pd, code_path and safe_en_low then run with a step limit of 200 ns. safe_vddl_hold (reltol 1e-3, no cshunt) keeps a step limit of 20 ns, because it stopped at 100 ns, and safe_vddl_ramp (reltol 1e-4, no cshunt) runs its VDDL ramps at trtol 1 and has a step limit of 100 ns. safe_vddh_ramp keeps trtol 1 and a step limit of 100 ns throughout. The gate-level decks keep the site-wide reltol and set cshunt, and the gate-level pulse has a step limit of 50 ns. Scratch runs of the new settings at every corner, which are not kept, gave the judged figures of the earlier settings within 0.01 percentage points (Design failures).
