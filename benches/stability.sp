@@ -99,6 +99,9 @@ foreach instim 0 1
     alterparam code = $code
     alterparam instim = $instim
     reset
+    * at every corner the operating point fails by gmin and by source stepping and is found by ngspice's
+    * transient fallback, so the deck goes straight to that fallback, which took about a quarter less time
+    optran 0 0 0 100n 10u 0
 
     * a failed analysis leaves the last plot current, so each one starts from none
     destroy all

@@ -283,4 +283,24 @@ Long decks spent their time at the clock edges
 Safe-state measure read a stopped run
    A run of safe_vddl_ramp that ngspice stopped at 39.8 us still read 0 % drive, because the measure took the last
    time of the record as the end of its forbidden interval. The measure now takes the deck's stop time and fails on
-   a record that ends before it.
+   a record that ends before it. The stop time was first given twice, in the deck and as an argument of the measure
+   in the configuration, where the two could drift apart; the measure now reads it from the tran line of the run's
+   own deck and fails on a deck with no tran line, with two, or with an unreadable stop time.
+
+Gate-level pulse set the wall time
+   Two of four clean-clone runs took more than the 30 minutes of wall time that CI aims at (31 min 52 s and 32 min
+   25 s), because signoff starts the gate-level pulse about 5 minutes in, after the benches of the locked rows, and
+   that one run took 22 to 25 minutes. In scratch runs of its deck at tt, each of trtol 14, a 100 ns step limit,
+   reltol 1e-3, chgtol 1e-13, a cshunt of 1 fF, an rshunt of 1e9 or 1e10 ohm, the trap method, and a clock held low
+   until the release stopped with "timestep too small" between 0.16 and 69.5 us. The power-up, the release and the
+   header's turn-on now run as before, and from 8 us on the run resumes at trtol 28. ngspice applies the xtrtol
+   variable only in a deck with a digital device, so the deck carries a pull-down tied to nothing. That took 30%
+   fewer Newton iterations (50,421 against 71,927) and moved the judged figure from 0.02940 to 0.02936 %. In the RTL
+   site decks, a digital clock fed straight into the sequencer in place of the clock pin's edges took a quarter to a
+   third of the CPU time (55 s against about 200 s for the pulse at tt) with the same figures, but 16 of 36 scratch
+   runs of two forms of it stopped with "timestep too small", 7 of them in the power-up from zero, and Icarus
+   reported time reversals after rejected steps, so it was not kept; resuming those decks at trtol 28 stopped 3 of
+   15 runs. A 50 ns step limit in the level-shifter deck stopped 8 of its 100 samples. The stability deck found
+   every operating point only by ngspice's transient fallback after failed gmin and source stepping, and now goes
+   straight to that fallback, which took 25 to 47% less time; one tt loop's phase margin moved from 74.78 to 75.03
+   degrees, beside the 75.03 to 75.04 of the loops at the other codes.

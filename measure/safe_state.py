@@ -3,7 +3,7 @@ import argparse
 import numpy as np
 
 from measure.pulse import FULL_SCALE_PER_IREF
-from measure.waves import MeasureError, corner_value, crossings, integral, main, mean_between, read_table, run_folder
+from measure.waves import MeasureError, corner_value, crossings, deck_stop_time, integral, main, mean_between, read_table, run_folder
 
 WINDOW = 1e-6
 SERIES_CAPACITANCE = 1 / (1 / 10e-9 + 1 / 10e-9 + 1 / 100e-9)
@@ -76,11 +76,11 @@ def safe_figures(t, current, iref, pd, vddl_rail, vddl, rule, end):
 def run():
     parser = argparse.ArgumentParser()
     parser.add_argument("rule", choices=["pd-high", "vddl-low", "vddl-absent", "after-release"])
-    parser.add_argument("end_us", type=float, help="stop time of the deck's transient")
-    arguments = parser.parse_args()
-    wave = read_table(run_folder() / "safe.txt", ["time", "iload", "iref", "pd", "vddl"])
+    rule = parser.parse_args().rule
+    folder = run_folder()
+    wave = read_table(folder / "safe.txt", ["time", "iload", "iref", "pd", "vddl"])
     return safe_figures(wave["time"], wave["iload"], wave["iref"], wave["pd"], wave["vddl"], corner_value("vddl"),
-                        arguments.rule, arguments.end_us * 1e-6)
+                        rule, deck_stop_time(folder))
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -66,6 +67,31 @@ def run_folder():
     if not folder:
         raise MeasureError("SIGNOFF_DIR is not set")
     return Path(folder)
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def spice_number(text):
+    """A number as a deck writes it, with ngspice's scale suffixes (182u, 5n, 1meg)."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", text.lower())
+    if not match:
+        raise MeasureError(f"{text!r} is not a number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def deck_stop_time(folder):
+    """Stop time of the transient of the run's deck, run.sp, which must hold exactly one tran line."""
+    path = Path(folder) / "run.sp"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines()]
+    trans = [words for words in lines if words and words[0].lower() in ("tran", ".tran")]
+    if len(trans) != 1:
+        raise MeasureError(f"{path}: {len(trans)} tran lines, where one was expected")
+    if len(trans[0]) < 3:
+        raise MeasureError(f"{path}: the tran line has no stop time")
+    return spice_number(trans[0][2])
 
 
 def corner_value(name):

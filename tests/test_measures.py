@@ -8,7 +8,7 @@ from measure.loop_gain import loop_figures, middlebrook, phase_margin
 from measure.safe_state import safe_figures
 from measure.settle import settle_figures
 from measure.startup import startup_figures
-from measure.waves import MeasureError, read_table
+from measure.waves import MeasureError, deck_stop_time, read_table, spice_number
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 LSB = 2e-6
@@ -285,6 +285,29 @@ def test_missing_column_fails():
 def test_missing_file_fails():
     with pytest.raises(MeasureError):
         read_table(CASES / "absent.txt", ["time"])
+
+
+def test_spice_numbers_with_scale():
+    assert spice_number("182u") == pytest.approx(182e-6)
+    assert spice_number("5n") == pytest.approx(5e-9)
+    assert spice_number("1meg") == pytest.approx(1e6)
+    assert spice_number("2.5e-3") == pytest.approx(2.5e-3)
+    assert spice_number("3m") == pytest.approx(3e-3)
+
+
+def test_garbled_spice_number_fails():
+    with pytest.raises(MeasureError):
+        spice_number("18x2u")
+
+
+def test_stop_time_of_a_resumed_deck():
+    assert deck_stop_time(CASES / "decks" / "resumed") == pytest.approx(182e-6)
+
+
+@pytest.mark.parametrize("deck", ["two_trans", "no_tran", "garbled_stop", "absent"])
+def test_deck_without_one_readable_stop_fails(deck):
+    with pytest.raises(MeasureError):
+        deck_stop_time(CASES / "decks" / deck)
 
 
 def test_good_table_reads():

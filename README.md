@@ -167,4 +167,4 @@ The table gives the CPU time of each bench in the whole run that gave the result
 
 The same run took 168 CPU-minutes in all by `/usr/bin/time` around `.ci/run` (10,031 s user and 75 s system) and 32 min 25 s of wall time on 8 cores, over the budget of 150 CPU-minutes that keeps a 2-core machine well inside 120 minutes and over the 30 minutes that CI aims at. The wall time follows gate_pulse, which signoff starts about 5 minutes into the run, after the benches of the locked rows, and which finishes last. Two clean-clone runs earlier the same day, of commit a07e51b (28 min 5 s, 144 CPU-minutes) and of commit fd77553 (29 min 12 s, 150 CPU-minutes), gave the same figures, with safe_pd running 198 us where it now runs 182 us. Against the run of fd77553, most benches took 10 to 30% more CPU time in this one, unchanged ones too (stability 9.3 against 7.6 CPU-minutes, model 3.3 against 2.6), and the shorter safe_pd took the same 24.4, which points to a slower machine during this run rather than to the decks. The miss stands in `signoff/pending` as `ci_cpu_budget`.
 
-The pulse, safe_pd, code_path, safe_en_low and safe_vddh_ramp decks set `.option reltol=1e-3 cshunt=1e-16` over the site-wide reltol of 1e-4 of the `[spice]` options. cshunt puts 0.1 fF from every node to ground, which keeps a Newton iterate at a high-impedance node from taking a psp103 evaluation to a NaN that ngspice would carry into every retry. XSPICE lowers trtol to 1 in any deck with digital parts, and after every corner of the clock source ngspice restarts its step from a tenth of the last one, so most of a long deck's time points fall on the clock edges. The long site decks therefore bring the supplies up at trtol 1, stop at 4 us and resume at ngspice's default trtol of 7 (`set xtrtol=7`). pulse, safe_pd, code_path and safe_en_low then run with a step limit of 200 ns. safe_vddl_hold (reltol 1e-3, no cshunt) keeps a step limit of 20 ns, because it stopped at 100 ns, and safe_vddl_ramp (reltol 1e-4, no cshunt) runs its VDDL ramps at trtol 1 and has a step limit of 100 ns. safe_vddh_ramp keeps trtol 1 and a step limit of 100 ns throughout. The gate-level decks keep the site-wide reltol and set cshunt, and the gate-level pulse has a step limit of 50 ns. Scratch runs of the new settings at every corner, which are not kept, gave the judged figures of the earlier settings within 0.01 percentage points (Design failures).
+The pulse, safe_pd, code_path, safe_en_low and safe_vddh_ramp decks set `.option reltol=1e-3 cshunt=1e-16` over the site-wide reltol of 1e-4 of the `[spice]` options. cshunt puts 0.1 fF from every node to ground, which keeps a Newton iterate at a high-impedance node from taking a psp103 evaluation to a NaN that ngspice would carry into every retry. XSPICE lowers trtol to 1 in any deck with digital parts, and after every corner of the clock source ngspice restarts its step from a tenth of the last one, so most of a long deck's time points fall on the clock edges. The long site decks therefore bring the supplies up at trtol 1, stop at 4 us and resume at ngspice's default trtol of 7 (`set xtrtol=7`). pulse, safe_pd, code_path and safe_en_low then run with a step limit of 200 ns. safe_vddl_hold (reltol 1e-3, no cshunt) keeps a step limit of 20 ns, because it stopped at 100 ns, and safe_vddl_ramp (reltol 1e-4, no cshunt) runs its VDDL ramps at trtol 1 and has a step limit of 100 ns. safe_vddh_ramp keeps trtol 1 and a step limit of 100 ns throughout. The gate-level decks keep the site-wide reltol and set cshunt. The gate-level pulse has a step limit of 50 ns, and from 8 us, 2.5 us after the release, it resumes at trtol 28; ngspice applies `set xtrtol` only in a deck with a digital device, so that deck carries a pull-down tied to nothing. The stability deck goes straight to ngspice's transient operating point, the one method that converged at every corner. Scratch runs of the new settings at every corner, which are not kept, gave the judged figures of the earlier settings within 0.01 percentage points (Design failures).
