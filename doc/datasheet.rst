@@ -117,7 +117,7 @@ their reasons in ``signoff/pending``.
 
 .. results table: written by measure/results_table.py from a run's values.csv, do not edit
 
-Figures from the clean-clone .ci/run of commit a3b1df5 on 2026-12-24 (SIGNOFF OPEN, 32 min 25 s of wall time on 8 cores). Each is the worst over the corners and samples that its row names.
+Figures from the clean-clone .ci/run of commit 3296c2f on 2026-12-24 (SIGNOFF OPEN, 21 min 58 s of wall time on 8 cores). Each is the worst over the corners and samples that its row names.
 
 .. list-table::
    :header-rows: 1

@@ -303,4 +303,6 @@ Gate-level pulse set the wall time
    15 runs. A 50 ns step limit in the level-shifter deck stopped 8 of its 100 samples. The stability deck found
    every operating point only by ngspice's transient fallback after failed gmin and source stepping, and now goes
    straight to that fallback, which took 25 to 47% less time; one tt loop's phase margin moved from 74.78 to 75.03
-   degrees, beside the 75.03 to 75.04 of the loops at the other codes.
+   degrees, beside the 75.03 to 75.04 of the loops at the other codes. The two clean-clone runs of these changes
+   took 23 min 57 s and 21 min 58 s of wall time and 141 and 134 CPU-minutes, with gate_pulse at 14.8 CPU-minutes in
+   the second.

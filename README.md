@@ -24,7 +24,7 @@ The table below is written by `measure/results_table.py` (`make results RUNS=...
 
 <!-- results table: written by measure/results_table.py from a run's values.csv, do not edit -->
 
-Figures from the clean-clone .ci/run of commit a3b1df5 on 2026-12-24 (SIGNOFF OPEN, 32 min 25 s of wall time on 8 cores). Each is the worst over the corners and samples that its row names.
+Figures from the clean-clone .ci/run of commit 3296c2f on 2026-12-24 (SIGNOFF OPEN, 21 min 58 s of wall time on 8 cores). Each is the worst over the corners and samples that its row names.
 
 | row | limit | worst figure | where | netlist |
 |---|---|---|---|---|
@@ -141,30 +141,30 @@ The table gives the CPU time of each bench in the whole run that gave the result
 | bench | runs | CPU time a run | CPU minutes in all |
 |---|---|---|---|
 | clamp_release | 3 | 2 s | 0.1 |
-| clamp_trip | 20 | 16 s a sample | 5.0 |
-| code_path | 3 | 6 min 24 s | 19.5 |
-| dnl | 120 | 5 s a sample | 10.3 |
-| dnl_bus | 18 | 13 s a sample | 5.6 |
-| flow | 1 | 2 min 8 s | 2.1 |
-| gate_pulse | 1 | 24 min 43 s | 24.7 |
-| headroom | 1 | 45 s at slow_cold (not run at tt) | 0.8 |
-| level_shifter | 100 | 6 s a sample at slow_cold (not run at tt) | 10.4 |
+| clamp_trip | 20 | 14 s a sample | 4.7 |
+| code_path | 3 | 4 min 45 s | 14.7 |
+| dnl | 120 | 5 s a sample | 10.2 |
+| dnl_bus | 18 | 9 s a sample | 3.5 |
+| flow | 1 | 1 min 48 s | 1.8 |
+| gate_pulse | 1 | 14 min 51 s | 14.8 |
+| headroom | 1 | 43 s at slow_cold (not run at tt) | 0.7 |
+| level_shifter | 100 | 6 s a sample at slow_cold (not run at tt) | 9.5 |
 | logic | 1 | 0 s | 0.0 |
-| model | 3 | 1 min 5 s | 3.3 |
-| power_down | 1 | 3 min 6 s at fast_hot (not run at tt) | 3.1 |
-| pulse | 3 | 3 min 19 s | 10.4 |
-| safe_en_low | 3 | 1 min 47 s | 5.6 |
-| safe_pd | 3 | 7 min 44 s | 24.4 |
-| safe_vddh_ramp | 3 | 17 s | 0.7 |
-| safe_vddl_hold | 3 | 2 min 32 s | 7.8 |
-| safe_vddl_ramp | 3 | 4 min 54 s | 15.3 |
-| settle | 3 | 30 s | 1.6 |
-| stability | 3 | 2 min 51 s | 9.3 |
-| startup | 3 | 1 min 5 s | 3.3 |
-| whole run | 299 |  | 163.2 |
+| model | 3 | 51 s | 2.7 |
+| power_down | 1 | 2 min 32 s at fast_hot (not run at tt) | 2.5 |
+| pulse | 3 | 3 min 12 s | 9.9 |
+| safe_en_low | 3 | 1 min 38 s | 4.7 |
+| safe_pd | 3 | 6 min 44 s | 20.5 |
+| safe_vddh_ramp | 3 | 11 s | 0.6 |
+| safe_vddl_hold | 3 | 2 min 0 s | 6.7 |
+| safe_vddl_ramp | 3 | 4 min 35 s | 13.0 |
+| settle | 3 | 29 s | 1.4 |
+| stability | 3 | 1 min 24 s | 4.4 |
+| startup | 3 | 52 s | 2.7 |
+| whole run | 299 |  | 129.2 |
 
 <!-- end of cpu table -->
 
-The same run took 168 CPU-minutes in all by `/usr/bin/time` around `.ci/run` (10,031 s user and 75 s system) and 32 min 25 s of wall time on 8 cores, over the budget of 150 CPU-minutes that keeps a 2-core machine well inside 120 minutes and over the 30 minutes that CI aims at. The wall time follows gate_pulse, which signoff starts about 5 minutes into the run, after the benches of the locked rows, and which finishes last. Two clean-clone runs earlier the same day, of commit a07e51b (28 min 5 s, 144 CPU-minutes) and of commit fd77553 (29 min 12 s, 150 CPU-minutes), gave the same figures, with safe_pd running 198 us where it now runs 182 us. Against the run of fd77553, most benches took 10 to 30% more CPU time in this one, unchanged ones too (stability 9.3 against 7.6 CPU-minutes, model 3.3 against 2.6), and the shorter safe_pd took the same 24.4, which points to a slower machine during this run rather than to the decks. The miss stands in `signoff/pending` as `ci_cpu_budget`.
+The same run took 134 CPU-minutes in all by `/usr/bin/time` around `.ci/run` (7,976 s user and 66 s system) and 21 min 58 s of wall time on 8 cores, within the budget of 150 CPU-minutes that keeps a 2-core machine well inside 120 minutes and within the 30 minutes that CI aims at. The wall time follows gate_pulse, which signoff starts about 5 minutes into the run, after the benches of the locked rows, and which finishes last, about 20 minutes in. An earlier clean-clone run of the same commit took 23 min 57 s and 141 CPU-minutes (8,417 s user and 67 s system) with the same figures. The four clean-clone runs before the gate-level pulse resumed at trtol 28 and the stability deck went straight to its transient operating point took 144 to 168 CPU-minutes and 28 min 5 s to 32 min 25 s, with gate_pulse alone at 22 to 25 CPU-minutes (Design failures, "Gate-level pulse set the wall time"). Runs on this machine vary by 10 to 30% in CPU time from one to the next, unchanged benches too.
 
-The pulse, safe_pd, code_path, safe_en_low and safe_vddh_ramp decks set `.option reltol=1e-3 cshunt=1e-16` over the site-wide reltol of 1e-4 of the `[spice]` options. cshunt puts 0.1 fF from every node to ground, which keeps a Newton iterate at a high-impedance node from taking a psp103 evaluation to a NaN that ngspice would carry into every retry. XSPICE lowers trtol to 1 in any deck with digital parts, and after every corner of the clock source ngspice restarts its step from a tenth of the last one, so most of a long deck's time points fall on the clock edges. The long site decks therefore bring the supplies up at trtol 1, stop at 4 us and resume at ngspice's default trtol of 7 (`set xtrtol=7`). pulse, safe_pd, code_path and safe_en_low then run with a step limit of 200 ns. safe_vddl_hold (reltol 1e-3, no cshunt) keeps a step limit of 20 ns, because it stopped at 100 ns, and safe_vddl_ramp (reltol 1e-4, no cshunt) runs its VDDL ramps at trtol 1 and has a step limit of 100 ns. safe_vddh_ramp keeps trtol 1 and a step limit of 100 ns throughout. The gate-level decks keep the site-wide reltol and set cshunt. The gate-level pulse has a step limit of 50 ns, and from 8 us, 2.5 us after the release, it resumes at trtol 28; ngspice applies `set xtrtol` only in a deck with a digital device, so that deck carries a pull-down tied to nothing. The stability deck goes straight to ngspice's transient operating point, the one method that converged at every corner. Scratch runs of the new settings at every corner, which are not kept, gave the judged figures of the earlier settings within 0.01 percentage points (Design failures).
+The pulse, safe_pd, code_path, safe_en_low and safe_vddh_ramp decks set `.option reltol=1e-3 cshunt=1e-16` over the site-wide reltol of 1e-4 of the `[spice]` options. cshunt puts 0.1 fF from every node to ground, which keeps a Newton iterate at a high-impedance node from taking a psp103 evaluation to a NaN that ngspice would carry into every retry. XSPICE lowers trtol to 1 in any deck with digital parts, and after every corner of the clock source ngspice restarts its step from a tenth of the last one, so most of a long deck's time points fall on the clock edges. The long site decks therefore bring the supplies up at trtol 1, stop at 4 us and resume at ngspice's default trtol of 7 (`set xtrtol=7`). pulse, safe_pd, code_path and safe_en_low then run with a step limit of 200 ns. safe_vddl_hold (reltol 1e-3, no cshunt) keeps a step limit of 20 ns, because it stopped at 100 ns, and safe_vddl_ramp (reltol 1e-4, no cshunt) runs its VDDL ramps at trtol 1 and has a step limit of 100 ns. safe_vddh_ramp keeps trtol 1 and a step limit of 100 ns throughout. The gate-level decks keep the site-wide reltol and set cshunt. The gate-level pulse has a step limit of 50 ns, and from 8 us, 2.5 us after the release, it resumes at trtol 28; ngspice applies `set xtrtol` only in a deck with a digital device, so that deck carries a pull-down tied to nothing. The stability deck goes straight to ngspice's transient operating point, the one method that converged at every corner. Scratch runs of the new settings at every corner, which are not kept, gave the judged figures of the earlier settings within 0.01 percentage points (Design failures). With the stability deck's change, one tt loop's phase margin moved from 74.78 to 75.03 degrees, beside the 75.03 to 75.04 of the loops at the other codes; the worst over the corners, 71.69 degrees at fast_hot, did not move.
