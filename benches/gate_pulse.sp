@@ -11,7 +11,7 @@ adummy dummy_d dummy_pulldown
 
 * the run stopped on a nan iterate with a 100 ns step limit 2.8 us in, and went through with 50 ns. the power-up,
 * the release at 5.5 us and the header's turn-on run at ngspice's default trtol of 7, because with trtol 14, a
-* 100 ns step limit, reltol 1e-3 or chgtol 1e-13 from the start the run stopped between 2.8 and 5.5 us. from 8 us
+* 100 ns step limit, reltol 1e-3 or chgtol 1e-13 from the start the run stopped between 1.6 and 5.5 us. from 8 us
 * on, 2.5 us after the release, the run goes on at trtol 28, which took about 30% fewer newton iterations and
 * moved the judged figure by 4e-5 percentage points
 .control
