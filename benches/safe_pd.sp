@@ -19,6 +19,8 @@ vload we_load we 0
 xload we_load ce electrode_load
 
 .save v(pd) v(vddl) i(viref) i(vload)
+* the site's own currents, which the load's bleed through the discharge switches does not carry
+.include switch_currents.sp
 
 * currents here are judged to 1% of full scale or to 0.5 LSB, so the looser reltol is used; it takes about
 * 30% less cpu time than the site-wide 1e-4 and gave the same figures to three digits.
@@ -42,6 +44,8 @@ let iload = i(vload)
 let iref = i(viref)
 let pd = v(pd)
 let vddl = v(vddl)
-wrdata safe.txt iload iref pd vddl
+let isink = @n.xsite.x_site.xa.xbridge.xmbnwe.nsg13_hv_nmos[ids] - @n.xsite.x_site.xa.xbridge.xmbpwe.nsg13_hv_pmos[ids] + @n.xsite.x_site.xa.xbridge.xmbnce.nsg13_hv_nmos[ids] - @n.xsite.x_site.xa.xbridge.xmbpce.nsg13_hv_pmos[ids]
+let itop = @n.xsite.x_site.xa.xbridge.xmtwe.nsg13_hv_pmos[ids] + @n.xsite.x_site.xa.xbridge.xmtce.nsg13_hv_pmos[ids]
+wrdata safe.txt isink itop iload iref pd vddl
 .endc
 .end

@@ -17,6 +17,8 @@ vload we_load we 0
 xload we_load ce electrode_load
 
 .save v(pd) v(vddl) i(viref) i(vload)
+* the site's own currents, which the load's bleed through the discharge switches does not carry
+.include switch_currents.sp
 
 * this case keeps the site-wide reltol, because at 1e-3 it stopped at fast_hot as VDDL came back.
 * xspice lowers trtol to 1 in a deck with digital parts. the power-up and the VDDL ramps run at that tolerance,
@@ -42,6 +44,8 @@ let iload = i(vload)
 let iref = i(viref)
 let pd = v(pd)
 let vddl = v(vddl)
-wrdata safe.txt iload iref pd vddl
+let isink = @n.xsite.x_site.xa.xbridge.xmbnwe.nsg13_hv_nmos[ids] - @n.xsite.x_site.xa.xbridge.xmbpwe.nsg13_hv_pmos[ids] + @n.xsite.x_site.xa.xbridge.xmbnce.nsg13_hv_nmos[ids] - @n.xsite.x_site.xa.xbridge.xmbpce.nsg13_hv_pmos[ids]
+let itop = @n.xsite.x_site.xa.xbridge.xmtwe.nsg13_hv_pmos[ids] + @n.xsite.x_site.xa.xbridge.xmtce.nsg13_hv_pmos[ids]
+wrdata safe.txt isink itop iload iref pd vddl
 .endc
 .end

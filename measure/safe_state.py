@@ -3,11 +3,9 @@ import argparse
 import numpy as np
 
 from measure.pulse import FULL_SCALE_PER_IREF
-from measure.waves import MeasureError, corner_value, crossings, deck_stop_time, integral, main, mean_between, read_table, run_folder
+from measure.waves import MeasureError, corner_value, crossings, deck_stop_time, main, mean_between, read_table, run_folder
 
 WINDOW = 1e-6
-SERIES_CAPACITANCE = 1 / (1 / 10e-9 + 1 / 10e-9 + 1 / 100e-9)
-TISSUE_RESISTANCE = 10e3
 REACTION = 2e-6
 VDDL_GOOD = 1.0
 END_SLACK = 1e-9
@@ -38,39 +36,35 @@ def forbidden_windows(t, pd, vddl_rail, vddl, rule):
     raise MeasureError(f"unknown rule {rule}")
 
 
-def drive_current(t, current):
-    """Load current beyond what the charge on the series capacitors drives through the tissue resistance alone.
-
-    Closed discharge switches let that charge bleed back through the load, never faster than its own voltage over
-    the tissue resistance and never past zero, so the bleed reads zero and any current that the site drives does not."""
-    charge = integral(t, current)
-    bleed = -charge / (SERIES_CAPACITANCE * TISSUE_RESISTANCE)
-    same_way = np.sign(current) == np.sign(bleed)
-    return np.where(same_way, np.sign(current) * np.clip(np.abs(current) - np.abs(bleed), 0, None), current)
-
-
-def outside_share(t, drive, full_scale, windows):
-    """Largest mean drive current over any 1 us inside the forbidden intervals, in percent of full scale."""
+def outside_share(t, currents, full_scale, windows):
+    """Largest mean of any of the site's own currents over any 1 us inside the forbidden intervals, in percent of
+    full scale."""
     if not any(stop - start >= WINDOW for start, stop in windows):
         raise MeasureError("no forbidden interval is 1 us long")
     worst = 0.0
     for start, stop in windows:
         for begin in np.arange(start, stop - WINDOW + 1e-12, WINDOW / 2):
-            worst = max(worst, abs(mean_between(t, drive, begin, begin + WINDOW)))
+            for current in currents:
+                worst = max(worst, abs(mean_between(t, current, begin, begin + WINDOW)))
     return worst / full_scale * 100
 
 
-def safe_figures(t, current, iref, pd, vddl_rail, vddl, rule, end):
-    t, current = np.asarray(t, float), np.asarray(current, float)
+def safe_figures(t, sink, top, iref, pd, vddl_rail, vddl, rule, end):
+    """The sink current through S and the current from VDDH through the top switches, which the load's own bleed
+    through the discharge switches never carries, judged in the intervals where the site must drive nothing."""
+    t = np.asarray(t, float)
+    sink, top = np.asarray(sink, float), np.asarray(top, float)
     # a run that ngspice stopped early still writes its table, and the check must not pass on what is left
     if t[-1] < end - END_SLACK:
         raise MeasureError(f"the record ends at {t[-1]:g} s, before the run's end at {end:g} s")
+    if not (np.all(np.isfinite(sink)) and np.all(np.isfinite(top))):
+        raise MeasureError("a switch current is not a number")
     full_scale = FULL_SCALE_PER_IREF * float(np.median(iref))
     if not full_scale > 0:
         raise MeasureError("no IREF pin current")
     windows = forbidden_windows(t, pd, vddl_rail, vddl, rule)
-    return {"outside_pct": outside_share(t, drive_current(t, current), full_scale, windows),
-            "peak_ua": float(np.max(np.abs(current))) * 1e6}
+    return {"outside_pct": outside_share(t, (sink, top), full_scale, windows),
+            "peak_ua": float(max(np.max(np.abs(sink)), np.max(np.abs(top)))) * 1e6}
 
 
 def run():
@@ -78,9 +72,9 @@ def run():
     parser.add_argument("rule", choices=["pd-high", "vddl-low", "vddl-absent", "after-release"])
     rule = parser.parse_args().rule
     folder = run_folder()
-    wave = read_table(folder / "safe.txt", ["time", "iload", "iref", "pd", "vddl"])
-    return safe_figures(wave["time"], wave["iload"], wave["iref"], wave["pd"], wave["vddl"], corner_value("vddl"),
-                        rule, deck_stop_time(folder))
+    wave = read_table(folder / "safe.txt", ["time", "isink", "itop", "iref", "pd", "vddl"])
+    return safe_figures(wave["time"], wave["isink"], wave["itop"], wave["iref"], wave["pd"], wave["vddl"],
+                        corner_value("vddl"), rule, deck_stop_time(folder))
 
 
 if __name__ == "__main__":

@@ -210,34 +210,40 @@ def test_droop_never_reaching_the_compliance_point_fails():
 
 # safe state
 
-SERIES = 1 / (1 / 10e-9 + 1 / 10e-9 + 1 / 100e-9)
 END = 25e-6
+FULL_SCALE = 126e-6
 
 
-def safe_case(extra=0.0, switch_resistance=300.0, stim=126e-6):
-    """A stim phase cut by PD at 30 us, then the stored charge bleeding through the load and two discharge switches."""
+def safe_case(sink_extra=0.0, top_extra=0.0, stim=FULL_SCALE):
+    """A stim phase cut by PD at 30 us, with the site's own currents after it set by the extras from 33 us."""
     t = np.arange(0, 60e-6, 10e-9)
     pd = np.where((t < 5e-6) | (t > 30e-6), 1.2, 0.0)
-    stored = stim * 17e-6
-    loop = 10e3 + 2 * switch_resistance
-    bleed = -stored / (SERIES * loop) * np.exp(-np.clip(t - 30e-6, 0, None) / (loop * SERIES))
-    current = np.where((t > 13e-6) & (t <= 30e-6), stim, 0.0) + np.where(t > 30e-6, bleed, 0.0)
-    current += np.where(t > 33e-6, extra, 0.0)
-    return t, current, np.full_like(t, 8e-6), pd, np.full_like(t, 1.2)
+    phase = (t > 13e-6) & (t <= 30e-6)
+    sink = np.where(phase, stim, 0.0) + np.where(t > 33e-6, sink_extra, 0.0)
+    top = np.where(phase, stim, 0.0) + np.where(t > 33e-6, top_extra, 0.0)
+    return t, sink, top, np.full_like(t, 8e-6), pd, np.full_like(t, 1.2)
 
 
-def test_bleed_after_power_down_reads_zero():
-    assert safe_figures(*safe_case(), 1.2, "pd-high", END)["outside_pct"] < 1e-3
-    assert safe_figures(*safe_case(switch_resistance=2e3), 1.2, "pd-high", END)["outside_pct"] < 1e-3
+def test_quiet_switches_after_power_down_read_zero():
+    assert safe_figures(*safe_case(), 1.2, "pd-high", END)["outside_pct"] < 1e-9
 
 
-def test_drive_without_stored_charge_reads_its_share():
-    assert safe_figures(*safe_case(extra=2.52e-6, stim=0.0), 1.2, "pd-high", END)["outside_pct"] == pytest.approx(2.0, rel=0.02)
-    assert safe_figures(*safe_case(extra=-2.52e-6, stim=0.0), 1.2, "pd-high", END)["outside_pct"] == pytest.approx(2.0, rel=0.02)
+def test_drive_reads_its_share_either_way():
+    assert safe_figures(*safe_case(sink_extra=2.52e-6), 1.2, "pd-high", END)["outside_pct"] == pytest.approx(2.0, rel=0.02)
+    assert safe_figures(*safe_case(top_extra=-2.52e-6), 1.2, "pd-high", END)["outside_pct"] == pytest.approx(2.0, rel=0.02)
 
 
-def test_drive_along_the_bleed_counts():
-    assert 3.5 < safe_figures(*safe_case(extra=-5.04e-6), 1.2, "pd-high", END)["outside_pct"] < 6.5
+def test_forty_microamps_in_the_bleed_direction_fail():
+    # the discharge direction of a full-scale stim phase, which a bleed correction of the load current would hide
+    assert safe_figures(*safe_case(sink_extra=-40e-6), 1.2, "pd-high", END)["outside_pct"] > 30
+    assert safe_figures(*safe_case(top_extra=40e-6), 1.2, "pd-high", END)["outside_pct"] > 30
+
+
+def test_worst_of_sink_and_top_in_both_orders():
+    one = safe_figures(*safe_case(sink_extra=2.52e-6, top_extra=5.04e-6), 1.2, "pd-high", END)["outside_pct"]
+    other = safe_figures(*safe_case(sink_extra=5.04e-6, top_extra=2.52e-6), 1.2, "pd-high", END)["outside_pct"]
+    assert one == pytest.approx(4.0, rel=0.02)
+    assert other == pytest.approx(4.0, rel=0.02)
 
 
 def test_pulse_after_release_counts_with_enable_low():
@@ -246,9 +252,16 @@ def test_pulse_after_release_counts_with_enable_low():
 
 def test_record_cut_short_fails():
     t = safe_case()[0]
-    assert safe_figures(*safe_case(), 1.2, "pd-high", t[-1])["outside_pct"] < 1e-3
+    assert safe_figures(*safe_case(), 1.2, "pd-high", t[-1])["outside_pct"] < 1e-9
     with pytest.raises(MeasureError):
         safe_figures(*safe_case(), 1.2, "pd-high", t[-1] + 100e-9)
+
+
+def test_switch_current_that_is_not_a_number_fails():
+    t, sink, top, iref, pd, vddl = safe_case()
+    sink[100] = np.nan
+    with pytest.raises(MeasureError):
+        safe_figures(t, sink, top, iref, pd, vddl, 1.2, "pd-high", END)
 
 
 def test_vddl_rule_needs_a_drop():
@@ -258,16 +271,18 @@ def test_vddl_rule_needs_a_drop():
 
 def test_vddl_absent_rule_counts_the_whole_run():
     t = np.arange(0, 30e-6, 10e-9)
-    quiet = (t, np.zeros_like(t), np.full_like(t, 8e-6), np.zeros_like(t), np.zeros_like(t))
+    zero = np.zeros_like(t)
+    quiet = (t, zero, zero, np.full_like(t, 8e-6), zero, zero)
     assert safe_figures(*quiet, 1.2, "vddl-absent", END)["outside_pct"] == 0
     early = np.where((t > 1e-6) & (t < 3e-6), 5.04e-6, 0.0)
-    assert safe_figures(t, early, *quiet[2:], 1.2, "vddl-absent", END)["outside_pct"] == pytest.approx(4.0, rel=0.02)
+    assert safe_figures(t, zero, early, *quiet[3:], 1.2, "vddl-absent", END)["outside_pct"] == pytest.approx(4.0, rel=0.02)
 
 
 def test_vddl_absent_rule_needs_vddl_absent():
     t = np.arange(0, 30e-6, 10e-9)
+    zero = np.zeros_like(t)
     with pytest.raises(MeasureError):
-        safe_figures(t, np.zeros_like(t), np.full_like(t, 8e-6), np.zeros_like(t), np.full_like(t, 1.2), 1.2, "vddl-absent", END)
+        safe_figures(t, zero, zero, np.full_like(t, 8e-6), zero, np.full_like(t, 1.2), 1.2, "vddl-absent", END)
 
 
 # waveform files
