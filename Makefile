@@ -6,7 +6,7 @@ endif
 JOBS ?= 4
 PULSE_RUN := build/signoff/stim_driver.sim.pulse/spec/pulse/tt
 
-.PHONY: all setup rtl gates layout bus model pulse test signoff crossings pin-cap results records datasheet-plots clean
+.PHONY: all setup rtl routed gates layout bus model pulse test signoff crossings pin-cap results records datasheet-plots clean
 
 all: setup rtl gates layout bus model
 
@@ -31,6 +31,16 @@ build/sequencer.vvp: rtl/sequencer_cosim.sv $(RTL)
 	mkdir -p build
 	iverilog -g2012 -o $@ -s sequencer_cosim $^ $(CELL_VERILOG)/sg13g2_stdcell.v $(CELL_VERILOG)/sg13g2_udp.v \
 	  2> build/sequencer.iverilog.log || { cat build/sequencer.iverilog.log; exit 1; }
+
+# the sequencer's two blocks routed apart, so that the switched one sits on its own rail
+BLOCKS := sequencer_hold sequencer_core
+ROUTED := $(BLOCKS:%=build/flow/%.v)
+FLOW_SETUP := flow/run_flow.py flow/common.mk flow/keep_isolate.tcl flow/make_tracks.tcl flow/fastroute.tcl flow/fill.tcl
+
+routed: $(ROUTED)
+
+build/flow/%.v: rtl/%.sv flow/%.mk flow/%.sdc $(FLOW_SETUP)
+	$(PYTHON) flow/run_flow.py --route $*
 
 # the sequencer's two halves as kit cells, for the power_down bench
 gates: build/gates/sequencer_core.spice

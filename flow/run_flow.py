@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import math
 import os
 import re
@@ -9,7 +10,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 FLOW = ROOT / "flow"
-PLATFORM, DESIGN = "ihp-sg13g2", "sequencer"
+ROUTED = ROOT / "build/flow"
+PLATFORM = "ihp-sg13g2"
+BLOCKS = ("sequencer_hold", "sequencer_core")
 
 # slow with the kit's maximum RC, fast with its minimum
 CORNERS = {
@@ -102,41 +105,98 @@ def run(command, log, env=None):
         raise FlowError(f"{command[0]} failed with status {result.returncode}, see {log}\n{tail}")
 
 
-def main():
+def worst_of_blocks(blocks):
+    """Worst slacks over the blocks, and their violations added up."""
+    if not blocks:
+        raise FlowError("no block was timed")
+    return {
+        "setup": min(figures["setup"] for figures in blocks.values()),
+        "hold": min(figures["hold"] for figures in blocks.values()),
+        "violations": sum(figures["violations"] for figures in blocks.values()),
+    }
+
+
+def flow_environment():
     for name in ("PDK_ROOT", "FLOW_HOME"):
         if not os.environ.get(name):
             raise FlowError(f"{name} is not set")
-    pdk = Path(os.environ["PDK_ROOT"]) / PLATFORM
-    signoff_dir = os.environ.get("SIGNOFF_DIR")
-    work = (Path(signoff_dir) if signoff_dir else ROOT / "build") / "flow"
+    # the flow's own make must not join the jobs or flags of a make that called this script
+    return {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
 
-    # a stale work folder would let make skip steps
+
+def block_folders(block):
+    work = ROUTED / block
+    return (work, work / "results" / PLATFORM / block / "base", work / "reports" / PLATFORM / block / "base",
+            work / "logs" / PLATFORM / block / "base")
+
+
+def route(block):
+    """The stock flow on one block from its RTL to its final netlist, which is copied out last."""
+    if block not in BLOCKS:
+        raise FlowError(f"no block {block}")
+    environment = flow_environment()
+    work, results, _, _ = block_folders(block)
+    final = ROUTED / f"{block}.v"
+    final.unlink(missing_ok=True)
+
+    # a stale work folder would let the flow's make skip steps
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
+    run(["make", "-C", environment["FLOW_HOME"], f"DESIGN_CONFIG={FLOW / (block + '.mk')}", f"WORK_HOME={work}",
+         "finish"], work / "make.log", environment)
+    shutil.copyfile(results / "6_final.v", final)
 
-    run(["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}", "finish"],
-        work / "make.log")
 
-    results = work / "results" / PLATFORM / DESIGN / "base"
-    drc = drc_violations(read(work / "reports" / PLATFORM / DESIGN / "base" / "5_route_drc.rpt"))
-    routed = last_route_violations(read(work / "logs" / PLATFORM / DESIGN / "base" / "5_2_route.log"))
+def time_block(block, pdk, output):
+    """Route violations of one routed block, and its figures at both corners."""
+    _, results, reports, logs = block_folders(block)
+    drc = drc_violations(read(reports / "5_route_drc.rpt"))
+    routed = last_route_violations(read(logs / "5_2_route.log"))
     if drc != routed:
-        raise FlowError(f"the DRC report lists {drc} violations and the router counted {routed}")
+        raise FlowError(f"{block}: the DRC report lists {drc} violations and the router counted {routed}")
 
     corners = {}
     for corner, (liberty, rules) in CORNERS.items():
-        env = dict(os.environ, FLOW_ODB=str(results / "6_final.odb"), FLOW_SDC=str(FLOW / "constraint.sdc"),
+        env = dict(os.environ, FLOW_ODB=str(results / "6_final.odb"), FLOW_SDC=str(FLOW / f"{block}.sdc"),
                    CORNER_LIB=str(pdk / "libs.ref/sg13g2_stdcell/lib" / liberty),
                    CORNER_RULES=str(pdk / "libs.tech/librelane/openrcx" / rules))
-        log = work / f"timing_{corner}.log"
+        log = output / f"timing_{block}_{corner}.log"
         run(["openroad", "-no_init", "-threads", "1", "-exit", str(FLOW / "timing.tcl")], log, env)
         corners[corner] = corner_figures(read(log))
-        print(f"{corner}: setup slack {corners[corner]['setup']:.3f} ns, hold slack {corners[corner]['hold']:.3f} ns")
+        print(f"{block} {corner}: setup slack {corners[corner]['setup']:.3f} ns, "
+              f"hold slack {corners[corner]['hold']:.3f} ns")
 
     worst = worst_of(corners)
+    return {"setup": worst["setup"], "hold": worst["hold"],
+            "violations": drc + worst["antenna"] + worst["unrouted"]}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Route the sequencer's blocks and time them at the slow and "
+                                                 "fast corners.")
+    parser.add_argument("--route", metavar="BLOCK", help="route this block only, without timing")
+    arguments = parser.parse_args(argv)
+    if arguments.route:
+        route(arguments.route)
+        return
+
+    environment = flow_environment()
+    pdk = Path(environment["PDK_ROOT"]) / PLATFORM
+    signoff_dir = os.environ.get("SIGNOFF_DIR")
+    output = (Path(signoff_dir) if signoff_dir else ROOT / "build") / "flow_timing"
+    output.mkdir(parents=True, exist_ok=True)
+
+    # blocks that make finds up to date are timed as they are, so a run after make all routes nothing again
+    run(["make", "-C", str(ROOT), "routed"], output / "make.log", environment)
+
+    blocks = {block: time_block(block, pdk, output) for block in BLOCKS}
+    for block, figures in blocks.items():
+        print(f"{block}: setup slack {figures['setup']:.4f} ns, hold slack {figures['hold']:.4f} ns, "
+              f"{figures['violations']} violations")
+    worst = worst_of_blocks(blocks)
     print(f"setup_slack_ns = {worst['setup']:.4f}")
     print(f"hold_slack_ns = {worst['hold']:.4f}")
-    print(f"violations = {drc + worst['antenna'] + worst['unrouted']}")
+    print(f"violations = {worst['violations']}")
 
 
 if __name__ == "__main__":

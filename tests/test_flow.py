@@ -115,6 +115,58 @@ def test_no_corner_fails():
         run_flow.worst_of({})
 
 
+# both blocks
+
+def block(setup, hold, violations):
+    return {"setup": setup, "hold": hold, "violations": violations}
+
+
+def test_worst_of_both_blocks_in_either_order():
+    hold_block, core_block = block(298.7939, 0.9583, 0), block(299.2395, 0.1419, 2)
+    for blocks in ({"sequencer_hold": hold_block, "sequencer_core": core_block},
+                   {"sequencer_core": core_block, "sequencer_hold": hold_block}):
+        worst = run_flow.worst_of_blocks(blocks)
+        assert worst["setup"] == pytest.approx(298.7939)
+        assert worst["hold"] == pytest.approx(0.1419)
+        assert worst["violations"] == 2
+
+
+def test_violations_of_both_blocks_add_up():
+    worst = run_flow.worst_of_blocks({"sequencer_hold": block(1.0, 1.0, 3), "sequencer_core": block(1.0, 1.0, 2)})
+    assert worst["violations"] == 5
+
+
+def test_no_block_fails():
+    with pytest.raises(FlowError):
+        run_flow.worst_of_blocks({})
+
+
+def test_unknown_block_is_not_routed(monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", "/nonexistent")
+    with pytest.raises(FlowError, match="no block sequencer"):
+        run_flow.route("sequencer")
+
+
+def test_route_count_unlike_the_drc_report_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(run_flow, "ROUTED", tmp_path)
+    _, _, reports, logs = run_flow.block_folders("sequencer_hold")
+    reports.mkdir(parents=True)
+    logs.mkdir(parents=True)
+    (reports / "5_route_drc.rpt").write_text(case("route_drc.rpt"))
+    (logs / "5_2_route.log").write_text(case("route.log"))
+    with pytest.raises(FlowError, match="sequencer_hold: the DRC report lists 3"):
+        run_flow.time_block("sequencer_hold", tmp_path, tmp_path)
+
+
+def test_block_without_its_route_log_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(run_flow, "ROUTED", tmp_path)
+    _, _, reports, _ = run_flow.block_folders("sequencer_core")
+    reports.mkdir(parents=True)
+    (reports / "5_route_drc.rpt").write_text("")
+    with pytest.raises(FlowError, match="no such file"):
+        run_flow.time_block("sequencer_core", tmp_path, tmp_path)
+
+
 # files and tools
 
 def test_missing_report_fails(tmp_path):

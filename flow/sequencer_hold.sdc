@@ -1,5 +1,4 @@
 set clk_period 1000.0
-set inputs [list [get_ports rst_n] [get_ports pd] [get_ports en] [get_ports code*]]
 
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
@@ -8,7 +7,8 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]
 set_load 0.01 [all_outputs]
 
-# controller launches on the rising edge of clk
+# controller and switched logic launch on the rising edge of clk
+set inputs [all_inputs -no_clocks]
 set_input_delay -clock clk -max 200.0 $inputs
 set_input_delay -clock clk -min 1.0 $inputs
 set_output_delay -clock clk -max 200.0 [all_outputs]

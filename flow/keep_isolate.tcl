@@ -1,0 +1,1 @@
+setattr -set keep 1 w:isolate
