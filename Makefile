@@ -42,10 +42,10 @@ routed: $(ROUTED)
 build/flow/%.v: rtl/%.sv flow/%.mk flow/%.sdc $(FLOW_SETUP)
 	$(PYTHON) flow/run_flow.py --route $*
 
-# the sequencer's two halves as kit cells, for the power_down bench
+# the routed blocks as kit cells, for the power_down and gate-level benches
 gates: build/gates/sequencer_core.spice
 
-build/gates/sequencer_core.spice: flow/gate_netlist.py $(RTL)
+build/gates/sequencer_core.spice: flow/gate_netlist.py $(ROUTED) $(RTL)
 	$(PYTHON) flow/gate_netlist.py
 
 model: build/model/stim_driver.osdi
