@@ -375,13 +375,56 @@ def complete_directions(module, cells):
         cell["port_directions"] = {pin: port["direction"] for pin, port in ports.items()}
 
 
+def header_port_names(text, top):
+    """Port names of a module with an ANSI header, in the order in which they are declared."""
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.DOTALL)
+    text = re.sub(r"//[^\n]*", " ", text)
+    found = re.search(rf"\bmodule\s+{re.escape(top)}\b", text)
+    if not found:
+        raise NetlistError(f"no module {top} in the RTL")
+    position = found.end()
+
+    def balanced(start):
+        """The text inside the parentheses that open at start, and the index after them."""
+        depth = 0
+        for index in range(start, len(text)):
+            depth += {"(": 1, ")": -1}.get(text[index], 0)
+            if depth == 0:
+                return text[start + 1:index], index + 1
+        raise NetlistError(f"the header of {top} is not closed")
+
+    header = re.match(r"\s*(#\s*)?\(", text[position:])
+    if not header:
+        raise NetlistError(f"module {top} has no port list")
+    if header.group(1):
+        _, position = balanced(position + header.end() - 1)
+        header = re.match(r"\s*\(", text[position:])
+        if not header:
+            raise NetlistError(f"module {top} has no port list")
+    ports, _ = balanced(position + header.end() - 1)
+
+    names = []
+    for item in ports.split(","):
+        item = re.sub(r"(\s*\[[^\]]*\])+\s*$", "", item.split("=")[0]).strip()
+        words = re.findall(r"[A-Za-z_][\w$]*", item)
+        if not words:
+            raise NetlistError(f"a port of {top} has no name: '{item}'")
+        names.append(words[-1])
+    return names
+
+
 def read_rtl_ports(source, top, liberty, folder):
-    """Name, direction and width of each port of a module in the RTL, in its declared order."""
+    """Name, direction and width of each port of a module in the RTL, in its declared order. read_slang
+    gives the ports but not always in that order, so the order is read from the header."""
     json_path = folder / f"{top}.rtl.json"
     run_yosys([f"read_liberty -lib {liberty}", f"read_slang {source} --top {top}", f"hierarchy -check -top {top}",
                f"write_json {json_path}"], folder, f"{top}.rtl")
-    module = read_netlist(json_path, top)
-    return [(name, port["direction"], len(port["bits"])) for name, port in module["ports"].items()]
+    ports = read_netlist(json_path, top)["ports"]
+    order = header_port_names((ROOT / source).read_text(), top)
+    if sorted(order) != sorted(ports):
+        raise NetlistError(f"the header of {top} names {', '.join(order)}, and read_slang found "
+                           f"{', '.join(ports)}")
+    return [(name, ports[name]["direction"], len(ports[name]["bits"])) for name in order]
 
 
 def order_ports(module, rtl_ports, top):

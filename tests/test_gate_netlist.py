@@ -201,6 +201,11 @@ HOLD_PORTS = [("clk", "input", 1), ("rst_n", "input", 1), ("pd", "input", 1), ("
               ("lift", "output", 1), ("busy", "output", 1)]
 
 
+CORE_PORTS = [("clk", "input", 1), ("rst_n", "input", 1), ("armed", "input", 1), ("en", "input", 1),
+              ("code", "input", 6), ("sw_b", "output", 6), ("park_b", "output", 1), ("stim_b", "output", 1),
+              ("rev_b", "output", 1), ("lift_b", "output", 1), ("busy_b", "output", 1)]
+
+
 @pytest.fixture
 def kit():
     folder = gate_netlist.kit_folder()
@@ -249,8 +254,7 @@ def test_routed_hold_with_one_output_off_the_control_fails(kit, tmp_path):
 def test_routed_core_keeps_the_clock_tree_and_its_dummy_loads(kit, tmp_path):
     liberty, port_orders, gate_only = kit
     module = gate_netlist.read_routed(CASES / "sequencer_core_routed.v", "sequencer_core", liberty, tmp_path)
-    rtl_ports = gate_netlist.read_rtl_ports(CORE.source, "sequencer_core", liberty, tmp_path)
-    gate_netlist.order_ports(module, rtl_ports, "sequencer_core")
+    gate_netlist.order_ports(module, CORE_PORTS, "sequencer_core")
     assert module["cells"]["clkload0"]["port_directions"] == {"A": "input", "Y": "output"}
     text, counts = gate_netlist.convert(module, CORE, port_orders, gate_only, "test")
     assert ".subckt sequencer_core clk rst_n armed en code5 " in text
@@ -258,6 +262,56 @@ def test_routed_core_keeps_the_clock_tree_and_its_dummy_loads(kit, tmp_path):
     assert counts["sg13g2_dfrbpq_1"] == 25
     dummy_loads = [line for line in text.splitlines() if line.endswith(" sg13g2_inv_1") and " open" in line]
     assert len(dummy_loads) == 3
+
+
+def test_rtl_ports_in_declared_order(kit, tmp_path):
+    liberty, _, _ = kit
+    ports = gate_netlist.read_rtl_ports(CASES / "ports.sv", "ports", liberty, tmp_path)
+    assert ports == [("pd", "input", 1), ("x", "output", 2), ("clk", "input", 1), ("lane", "input", 2),
+                     ("armed", "output", 1)]
+
+
+def test_header_order_with_parameters_comments_and_shared_directions():
+    text = """// module other (input x);
+module other (input logic q);
+endmodule
+module block #(parameter int Width = 4, parameter int Depth = (2 + 1)) (
+  input  logic             clk,  // rising edge
+  /* input logic ghost, */
+  output logic [Width-1:0] data,
+  input  logic             zeta, alpha,
+  output logic             table_out [2]
+);
+endmodule
+"""
+    assert gate_netlist.header_port_names(text, "block") == ["clk", "data", "zeta", "alpha", "table_out"]
+    assert gate_netlist.header_port_names(text, "other") == ["q"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("module block (input logic a, output logic y;\nendmodule\n", "not closed"),
+    ("module block;\nendmodule\n", "no port list"),
+    ("module block (input logic a, , output logic y);\nendmodule\n", "no name"),
+    ("module blocks (input logic a);\nendmodule\n", "no module block"),
+])
+def test_garbled_header_fails(text, message):
+    with pytest.raises(NetlistError, match=message):
+        gate_netlist.header_port_names(text, "block")
+
+
+def test_header_unlike_the_elaborated_ports_fails(kit, tmp_path, monkeypatch):
+    liberty, _, _ = kit
+    monkeypatch.setattr(gate_netlist, "header_port_names", lambda text, top: ["pd", "x", "clk", "lane"])
+    with pytest.raises(NetlistError, match="read_slang found"):
+        gate_netlist.read_rtl_ports(CASES / "ports.sv", "ports", liberty, tmp_path)
+
+
+def test_garbled_rtl_fails(kit, tmp_path):
+    liberty, _, _ = kit
+    garbled = tmp_path / "ports.sv"
+    garbled.write_text((CASES / "ports.sv").read_text().replace("  input  logic       clk,\n", "  input  logic clk\n"))
+    with pytest.raises(NetlistError, match="yosys failed"):
+        gate_netlist.read_rtl_ports(garbled, "ports", liberty, tmp_path)
 
 
 def test_ports_unlike_the_rtl_fail(kit, tmp_path):
