@@ -28,18 +28,21 @@ On a VDDL ramp of 10 mV/us (scratch copies of the same run folders with the deck
 margin read 57.1 mV at worst and 121.6 mV at VDDH 3.6 V at slow_cold, and the falling margin 61.1 mV. The clamp
 trip and release decks ran without a timestep stop at every crossing corner, five samples each, with
 `signoff sim crossings/crossings.toml clamp_trip clamp_release --corner slow_cold_high,fast_hot_low,slow_bcs,fast_wcs`.
-ok read at most 1.8 mV while VDDH came up with VDDL absent, and rose 0.6 to 2.9 us after VDDL was good.
+ok read at most 1.8 mV while VDDH came up with VDDL absent, and rose 0.6 to 2.9 us after VDDL was good. In the
+site, safe_vddl_hold read 0 % at tt, with the stim current ending 1.0 to 1.5 us after VDDL fell through 1.0 V, and
+safe_vddh_ramp read 9.9e-5 % at slow_cold.
 
 clamp_current is missed. The detector follows the reference over the corners only at one current density in its
-channel, and at that density the charge that its gate displaces through its drain, about 0.07 nA per um² of gate at
-40 mV/us, grows with the inverse square of the pull-up current. At 3 nA and at 12 nA of pull-up it held ok high or
+channel, so its gate grows as the pull-up current falls. The current that the gate displaces through the drain,
+about 0.07 nA per um² of gate at 40 mV/us, then grows against the pull-up with the inverse square of the pull-up
+current. At 3 nA and at 12 nA of pull-up it held ok high or
 put the falling trip under the shifters' floor. An operating point at fast_hot without mismatch gives 29.6 nA in the
 pull-up and 6.6 nA in the reference's two branches, and the bench's kit buffer adds 5.3 nA.
 
 The tracking rests on rhigh moving with the MOS corner, as the locked corners pair them. At ss with bcs passives the
 rising trip read up to 1.045 V, and at ff with wcs passives the falling trip down to 0.758 V. The offset of the
 reference's NMOS pair against its 25 mV of PTAT voltage moves the current by about 10 %, which is most of the spread
-at fast_hot (sigma 23 mV on the rising trip). A pair four times larger halved it but put 1.7 pF on bias_n, and ok
+at fast_hot (sigma 23 mV on the rising trip). A pair four times larger cut it by about half but put 1.7 pF on bias_n, and ok
 then rose 6.2 us after VDDL was good at slow_cold.
 
 Design failures, "Detector gate charge against a nanoampere pull-up".
