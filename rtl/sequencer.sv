@@ -17,6 +17,7 @@ module sequencer (
 
   logic       armed;
   logic       core_rst_n;
+  logic       core_clk;
   logic [5:0] sw_b;
   logic       park_b;
   logic       stim_b;
@@ -26,14 +27,17 @@ module sequencer (
 
   // always powered
   sequencer_hold hold (
-    .clk, .rst_n, .pd, .armed, .core_rst_n, .sleep,
+    .clk, .rst_n, .pd, .armed, .core_rst_n, .core_clk,
     .sw_b, .park_b, .stim_b, .rev_b, .lift_b, .busy_b,
     .sw, .park, .stim, .rev, .lift, .busy
   );
 
+  // header off in power-down
+  assign sleep = pd;
+
   // behind the VDDL header
   sequencer_core core (
-    .clk, .rst_n(core_rst_n), .armed, .en, .code,
+    .clk(core_clk), .rst_n(core_rst_n), .armed, .en, .code,
     .sw_b, .park_b, .stim_b, .rev_b, .lift_b, .busy_b
   );
 

@@ -6,7 +6,7 @@ module sequencer_hold (
   input  logic       pd,
   output logic       armed,
   output logic       core_rst_n,
-  output logic       sleep,
+  output logic       core_clk,
   input  logic [5:0] sw_b,
   input  logic       park_b,
   input  logic       stim_b,
@@ -30,9 +30,6 @@ module sequencer_hold (
   // latch with D from rst_n, which catches a 1 as rst_n rises with PD low
   sg13g2_dlhrq_1 arm_latch (.Q(armed), .D(1'b1), .GATE(pd), .RESET_B(rst_n));
 
-  // header off in power-down
-  assign sleep = pd;
-
   // the switched logic leaves reset on the falling clock edge after PD falls, half a cycle after
   // the header turned on and half a cycle before its first sampling edge; the clock is gated
   // off in power-down so that this flop does not toggle there
@@ -43,6 +40,11 @@ module sequencer_hold (
     if (!wake_clear_n) core_rst_n <= 1'b0;
     else core_rst_n <= 1'b1;
   end
+
+  // core clock, enabled by the core's own reset release
+  // the kit's clock gate latches its enable while CLK is low, so a PD edge in the high phase cuts no pulse short
+  // and a release starts no pulse, and the switched core sees no clock edge at any pin in power-down
+  sg13g2_lgcp_1 clock_gate (.GCLK(core_clk), .CLK(clk), .GATE(core_rst_n));
 
   // isolation from PD until the switched logic leaves reset, because its outputs are not valid while
   // the header turns on; the isolating input blocks the gate's path, so a floating output of the

@@ -213,6 +213,22 @@ module sequencer_tb;
     if ({sw, park, stim, rev, lift, busy} !== '0) fail("an output was still high 1 ns after PD rose");
   end
 
+  // the switched side's clock stays low in power-down, and every pulse that reaches it is whole
+  time core_clock_rise;
+  bit  core_clock_high;
+
+  always @(posedge dut.core_clk) begin
+    if (pd) fail("a clock edge reached the switched side with PD high");
+    core_clock_rise = $time;
+    core_clock_high = 1'b1;
+  end
+
+  always @(negedge dut.core_clk) begin
+    if (core_clock_high && $time - core_clock_rise < Period / 2)
+      fail($sformatf("a clock pulse of %0d ns reached the switched side", $time - core_clock_rise));
+    core_clock_high = 1'b0;
+  end
+
   // stimulus
   task automatic cycles(input int count);
     repeat (count) @(posedge clk);
