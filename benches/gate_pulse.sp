@@ -1,5 +1,6 @@
 * one release and full-scale pulse through the VDDL header and the sequencer as kit cells
 .param pd_released=1
+.param pd_asserted=0
 .include gate_site.sp
 
 .save v(pd) v(we) v(ce) i(vload) i(viref) i(vddh_meter) i(vddl_meter)

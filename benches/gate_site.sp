@@ -11,11 +11,14 @@ vddl_meter vddl_src vddl 0
 xref iref_src vddh_src reference_mirror
 viref iref_src iref 0
 
-* controller, PD released 5 ns after a rising edge where the deck sets pd_released
+* controller, PD released 5 ns after a rising edge where the deck sets pd_released, and asserted again at
+* pd_asserted where the deck sets it
 * the clock is a pwl with every edge listed, because at the pulse source's 31st rising edge the run of this
 * site stopped at every option tried, and the pwl clock goes through
 .include gate_clock.sp
-.if (pd_released)
+.if (pd_asserted > 0)
+vpd pd 0 pwl(0 {vddl} 5.505u {vddl} 5.506u 0 {pd_asserted} 0 {pd_asserted + 1e-9} {vddl})
+.elseif (pd_released)
 vpd pd 0 pwl(0 {vddl} 5.505u {vddl} 5.506u 0)
 .else
 vpd pd 0 {vddl}
