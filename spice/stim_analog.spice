@@ -3,27 +3,21 @@
 * power-down input
 xpdinv run_l pd vddl vss sg13g2_inv_1
 
-* supply meters of the bank and the clamp, for the power-down breakdown
-vshift_high vddh vddh_shift 0
-vshift_low vddl vddl_shift 0
-vclamp_high vddh vddh_clamp 0
-vclamp_low vddl vddl_clamp 0
-
 * level-shifter bank
-xls0 sw0 sw0_h sw0_hb ok vddh_shift vddl_shift vss level_shifter
-xls1 sw1 sw1_h sw1_hb ok vddh_shift vddl_shift vss level_shifter
-xls2 sw2 sw2_h sw2_hb ok vddh_shift vddl_shift vss level_shifter
-xls3 sw3 sw3_h sw3_hb ok vddh_shift vddl_shift vss level_shifter
-xls4 sw4 sw4_h sw4_hb ok vddh_shift vddl_shift vss level_shifter
-xls5 sw5 sw5_h sw5_hb ok vddh_shift vddl_shift vss level_shifter
-xlspark park park_h park_hb ok vddh_shift vddl_shift vss level_shifter
-xlsstim stim stim_h stim_hb ok vddh_shift vddl_shift vss level_shifter
-xlsrev rev rev_h rev_hb ok vddh_shift vddl_shift vss level_shifter
-xlslift lift lift_h lift_hb ok vddh_shift vddl_shift vss level_shifter
-xlsrun run_l run run_b ok vddh_shift vddl_shift vss level_shifter
+xls0 sw0 sw0_h sw0_hb ok vddh vddl vss level_shifter
+xls1 sw1 sw1_h sw1_hb ok vddh vddl vss level_shifter
+xls2 sw2 sw2_h sw2_hb ok vddh vddl vss level_shifter
+xls3 sw3 sw3_h sw3_hb ok vddh vddl vss level_shifter
+xls4 sw4 sw4_h sw4_hb ok vddh vddl vss level_shifter
+xls5 sw5 sw5_h sw5_hb ok vddh vddl vss level_shifter
+xlspark park park_h park_hb ok vddh vddl vss level_shifter
+xlsstim stim stim_h stim_hb ok vddh vddl vss level_shifter
+xlsrev rev rev_h rev_hb ok vddh vddl vss level_shifter
+xlslift lift lift_h lift_hb ok vddh vddl vss level_shifter
+xlsrun run_l run run_b ok vddh vddl vss level_shifter
 
 * supervision and bias
-xclamp vddh_clamp vddl_clamp vss ok rst_b vddl_clamp
+xclamp vddh vddl vss ok rst_b vddl_clamp
 xbias run run_b ibias_ota ibias_dac vddh vss bias_gen
 
 * regulated sink
