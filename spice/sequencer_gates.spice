@@ -11,7 +11,8 @@ vheader_meter vddl vddl_header 0
 
 * always on VDDL
 * the isolation gates drive the level shifters' inputs and BUSY themselves, because a buffer after them
-* would stay powered in power-down. a nor2_1 moves a shifter's input, about 12 fF with its wire, in under 1 ns.
+* would stay powered in power-down. a shifter's input takes about 22 fF at tt, which a nor2_1 drives in
+* well under the shifter's own delay.
 xhold clk rst_n pd armed core_rst_n core_clk sw_b5 sw_b4 sw_b3 sw_b2 sw_b1 sw_b0 park_b stim_b rev_b lift_b busy_b
 + sw5 sw4 sw3 sw2 sw1 sw0 park stim rev lift busy vddl_hold vss sequencer_hold
 

@@ -15,8 +15,8 @@ xmp_decap3 vddl_sw vss vddl_sw vddl_sw sg13_lv_pmos w=75u l=4u ng=15
 xmp_decap4 vddl_sw vss vddl_sw vddl_sw sg13_lv_pmos w=75u l=4u ng=15
 
 * rail discharge while asleep
-* the rail falls to a few mV within a few us of PD instead of floating at the leakage balance, which also
-* gives every node of the switched logic a DC path. a small hv device, because it sinks about 10 uA, so the
-* 15 pF come down in 1 to 2 us, and it draws no current from VDDL while the header is off.
+* the rail falls below 1 mV within 0.85 us of sleep at ss, -10 C and 1.08 V (0.5 us at ff, 85 C and 1.32 V)
+* instead of floating at the leakage balance, which also gives every node of the switched logic a DC path.
+* hv, because an lv 0.3/1 device here stopped the gate-level release on a timestep as VDDL came up.
 xmn_discharge vddl_sw sleep vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
 .ends vddl_header
