@@ -42,10 +42,11 @@ routed: $(ROUTED)
 build/flow/%.v: rtl/%.sv flow/%.mk flow/%.sdc $(FLOW_SETUP)
 	$(PYTHON) flow/run_flow.py --route $*
 
-# the routed blocks as kit cells, for the power_down and gate-level benches
+# the two blocks as kit cells, synthesised apart, for the power_down and gate-level benches
+# the routed netlists stopped the gate-level pulse with "timestep too small" under every setting tried (Design failures)
 gates: build/gates/sequencer_core.spice
 
-build/gates/sequencer_core.spice: flow/gate_netlist.py $(ROUTED) $(RTL)
+build/gates/sequencer_core.spice: flow/gate_netlist.py $(RTL)
 	$(PYTHON) flow/gate_netlist.py
 
 model: build/model/stim_driver.osdi

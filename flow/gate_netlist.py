@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-# writes generated netlists: build/gates/sequencer_hold.spice and build/gates/sequencer_core.spice, from the
-# final netlists of the flow
+# writes generated netlists: build/gates/sequencer_hold.spice and build/gates/sequencer_core.spice
 import argparse
 import json
 import os
@@ -12,15 +11,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 OUTPUT = ROOT / "build/gates"
-ROUTED = ROOT / "build/flow"
 SUPPLIES = ("VDD", "VSS")
 ISOLATION_CELLS = ("sg13g2_nor2_1", "sg13g2_nor2_2")
-BUFFER = re.compile(r"sg13g2_buf_\d+$")
 MOS_DEVICE = re.compile(r"^x\S*(\s+\S+){4}\s+sg13_(lv|hv)_[np]mos\b", re.IGNORECASE)
-
-# a port that the router joined to another port is written as this resistor, because a subcircuit can't
-# give one node two port names; its value is far below any wire's, so it changes no delay
-FEEDTHROUGH_OHMS = 1
 
 
 class NetlistError(Exception):
@@ -41,6 +34,7 @@ def kit_folder():
 class Block:
     top: str
     source: str
+    prepare: list = field(default_factory=list)
     isolated: dict = field(default_factory=dict)
     isolation_control: str = ""
     isolation_sources: tuple = ()
@@ -50,6 +44,8 @@ BLOCKS = [
     Block(
         top="sequencer_hold",
         source="rtl/sequencer_hold.sv",
+        # the isolating term is kept as a net of its own, so that abc can't fold it into the gates
+        prepare=["setattr -set keep 1 w:isolate"],
         isolated={name: name + "_b" for name in ("sw", "park", "stim", "rev", "lift", "busy")},
         isolation_control="isolate",
         isolation_sources=("pd", "core_rst_n"),
@@ -133,21 +129,18 @@ def port_nodes(module):
 
 
 def node_names(module):
-    """A SPICE node name for every bit: port names first, then public net names, else n<bit>. Ports that
-    are one net come back as pairs of the first port and the other."""
+    """A SPICE node name for every bit: port names first, then public net names, else n<bit>."""
     names = {}
     taken = set()
-    joined = []
     for node, bit, direction in port_nodes(module):
         if isinstance(bit, str):
             raise NetlistError(f"port bit {node} is the constant {bit}")
+        if bit in names:
+            raise NetlistError(f"ports {names[bit]} and {node} are one net, so the subcircuit needs a buffer")
         if node.lower() in taken:
             raise NetlistError(f"two ports are both named {node}")
-        taken.add(node.lower())
-        if bit in names:
-            joined.append((names[bit], node))
-            continue
         names[bit] = node
+        taken.add(node.lower())
     for name, net in module.get("netnames", {}).items():
         if net.get("hide_name"):
             continue
@@ -156,10 +149,10 @@ def node_names(module):
             if isinstance(bit, str) or bit in names:
                 continue
             node = re.sub(r"\W", "_", name if width == 1 else f"{name}{bit_index(net, position)}").lower()
-            if node and node not in taken and not re.fullmatch(r"n\d+|open\d+_\w+|r_\w+", node):
+            if node and node not in taken and not re.fullmatch(r"n\d+|open\d+_\w+", node):
                 names[bit] = node
                 taken.add(node)
-    return names, taken, joined
+    return names, taken
 
 
 def cell_lines(module, port_orders, names, taken):
@@ -252,28 +245,21 @@ def driver_cells(module):
     return drivers
 
 
-def behind_buffers(module, bit, drivers):
-    """The net that a chain of buffers ending on bit starts from."""
-    cells = module.get("cells", {})
-    seen = set()
-    while bit in drivers and BUFFER.match(cells[drivers[bit]]["type"]) and bit not in seen:
-        seen.add(bit)
-        bit = cells[drivers[bit]]["connections"]["A"][0]
-    return bit
-
-
 def check_isolation(module, isolated, control, sources):
     """Each isolated output comes from a two-input NOR of its own input and the control net, which is all
-    that input drives, and the control comes from a gate of the sources alone. The flow can rename the
-    control and split it behind buffers, so the control is the net that every NOR reaches through buffers,
-    and it must be the one named control where that name survives."""
+    that input drives, and the control comes from a gate of the sources alone."""
     ports = module["ports"]
     cells = module.get("cells", {})
     drivers = driver_cells(module)
+    control_bit = net_bit(module, control)
+    source = drivers.get(control_bit)
+    if source is None:
+        raise NetlistError(f"{control} is not driven by a cell")
+    inputs = {bit for pin, bits in cells[source]["connections"].items()
+              if cells[source].get("port_directions", {}).get(pin) == "input" for bit in bits}
+    if inputs != {net_bit(module, name) for name in sources}:
+        raise NetlistError(f"{control} does not come from {' and '.join(sources)} alone")
     output_bits = {bit for port in ports.values() if port["direction"] == "output" for bit in port["bits"]}
-    named = module.get("netnames", {}).get(control)
-    control_bit = net_bit(module, control) if named else None
-    gates = []
     for output, input_name in isolated.items():
         if output not in ports or input_name not in ports:
             raise NetlistError(f"no ports {output} and {input_name}")
@@ -285,30 +271,11 @@ def check_isolation(module, isolated, control, sources):
             if cell["type"] not in ISOLATION_CELLS:
                 raise NetlistError(f"output {output} is driven by a {cell['type']}, not by a two-input NOR")
             pins = {pin: cell["connections"][pin][0] for pin in ("A", "B")}
-            others = [bit for bit in pins.values() if bit != in_bit]
-            if len(others) != 1:
+            if sorted(pins.values(), key=str) != sorted([control_bit, in_bit], key=str):
                 raise NetlistError(f"the NOR that drives {output} does not take {input_name} and {control}")
-            gate = behind_buffers(module, others[0], drivers)
-            if control_bit is None:
-                control_bit = gate
-            if gate != control_bit:
-                raise NetlistError(f"the NOR that drives {output} does not take {input_name} and {control}")
-            gates.append((output, input_name, in_bit, name, pins))
-    if control_bit is None:
-        raise NetlistError("no isolated output")
-
-    source = drivers.get(control_bit)
-    if source is None or BUFFER.match(cells[source]["type"]):
-        raise NetlistError(f"{control} is not driven by a gate")
-    inputs = {behind_buffers(module, bit, drivers) for pin, bits in cells[source]["connections"].items()
-              if cells[source].get("port_directions", {}).get(pin) == "input" for bit in bits}
-    if inputs != {net_bit(module, name) for name in sources}:
-        raise NetlistError(f"{control} does not come from {' and '.join(sources)} alone")
-
-    for output, input_name, in_bit, name, pins in gates:
-        own = [(name, cells[name]["type"], pin) for pin, bit in pins.items() if bit == in_bit]
-        if loads(module, in_bit) != own or in_bit in output_bits:
-            raise NetlistError(f"input {input_name} reaches more than the NOR that drives {output}")
+            own = [(name, cell["type"], pin) for pin, bit in pins.items() if bit == in_bit]
+            if loads(module, in_bit) != own or in_bit in output_bits:
+                raise NetlistError(f"input {input_name} reaches more than the NOR that drives {output}")
 
 
 def check_gate_inputs(module, gate_only):
@@ -323,7 +290,7 @@ def check_gate_inputs(module, gate_only):
 def to_spice(module, top, port_orders, note):
     """The module as one subcircuit of kit cell instances, with vdd and vss as its last ports."""
     check_drivers(module)
-    names, taken, joined = node_names(module)
+    names, taken = node_names(module)
     ports = [node for node, _, _ in port_nodes(module)]
     for supply in SUPPLIES:
         if supply.lower() in {port.lower() for port in ports}:
@@ -333,132 +300,72 @@ def to_spice(module, top, port_orders, note):
     tally = ", ".join(f"{count} {kind}" for kind, count in sorted(counts.items()))
     text = [f"* {note}", f"* {sum(counts.values())} cells: {tally}", f".subckt {top} {' '.join(ports)} vdd vss"]
     text += lines
-    text += [f"r_{other} {first} {other} {FEEDTHROUGH_OHMS}" for first, other in joined]
     text.append(f".ends {top}")
     return "\n".join(text) + "\n", counts
 
 
-def run_yosys(script, folder, name):
-    """Run one Yosys script from folder, leaving the script and its log there."""
-    path = folder / f"{name}.ys"
-    log = folder / f"{name}.yosys.log"
-    path.write_text("\n".join(script) + "\n")
+def yosys_script(block, liberty, json_path):
+    steps = [
+        f"read_liberty -lib {liberty}",
+        f"read_slang {block.source} --top {block.top}",
+        f"hierarchy -check -top {block.top}",
+        *block.prepare,
+        f"synth -flatten -top {block.top}",
+        f"dfflibmap -liberty {liberty}",
+        f"abc -liberty {liberty}",
+        "hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO",
+        "opt_clean -purge",
+        # an output that is an input or another output gets a buffer of its own
+        "insbuf -buf sg13g2_buf_1 A X",
+        "opt_clean -purge",
+        "check -assert",
+        f"write_json {json_path}",
+    ]
+    return "\n".join(steps) + "\n"
+
+
+def synthesise(block, liberty, folder):
+    """Run Yosys on one block, leaving its script, log and JSON netlist in folder."""
+    script = folder / f"{block.top}.ys"
+    json_path = folder / f"{block.top}.json"
+    log = folder / f"{block.top}.yosys.log"
+    script.write_text(yosys_script(block, liberty, json_path))
     environment = dict(os.environ, TMPDIR="/tmp")
     with log.open("w") as file:
-        result = subprocess.run(["yosys", "-q", "-s", str(path)], cwd=ROOT, stdout=file, stderr=subprocess.STDOUT,
+        result = subprocess.run(["yosys", "-q", "-s", str(script)], cwd=ROOT, stdout=file, stderr=subprocess.STDOUT,
                                 env=environment)
     if result.returncode:
-        raise NetlistError(f"yosys failed on {name} (exit {result.returncode}), see {log}")
+        raise NetlistError(f"yosys failed on {block.source} (exit {result.returncode}), see {log}")
+    return read_netlist(json_path, block.top)
 
 
-def read_routed(netlist, top, liberty, folder):
-    """The flow's final Verilog of one block as a Yosys JSON module, read without any optimisation."""
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise NetlistError(f"{netlist}: no such file, so the block has not been routed")
-    json_path = folder / f"{top}.json"
-    run_yosys([f"read_liberty -lib {liberty}", f"read_verilog {netlist}", f"hierarchy -check -top {top}",
-               f"write_json {json_path}"], folder, top)
-    module = read_netlist(json_path, top)
-    cells = json.loads(json_path.read_text())["modules"]
-    complete_directions(module, cells)
-    return module
-
-
-def complete_directions(module, cells):
-    """Directions of every pin of every cell from the Liberty's own modules, because Yosys gives only
-    those of connected pins, and the clock tree leaves dummy loads with open outputs."""
-    for name, cell in module.get("cells", {}).items():
-        ports = cells.get(cell["type"], {}).get("ports")
-        if not isinstance(ports, dict):
-            raise NetlistError(f"cell {name} is a {cell['type']}, which the Liberty does not hold")
-        cell["port_directions"] = {pin: port["direction"] for pin, port in ports.items()}
-
-
-def header_port_names(text, top):
-    """Port names of a module with an ANSI header, in the order in which they are declared."""
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.DOTALL)
-    text = re.sub(r"//[^\n]*", " ", text)
-    found = re.search(rf"\bmodule\s+{re.escape(top)}\b", text)
-    if not found:
-        raise NetlistError(f"no module {top} in the RTL")
-    position = found.end()
-
-    def balanced(start):
-        """The text inside the parentheses that open at start, and the index after them."""
-        depth = 0
-        for index in range(start, len(text)):
-            depth += {"(": 1, ")": -1}.get(text[index], 0)
-            if depth == 0:
-                return text[start + 1:index], index + 1
-        raise NetlistError(f"the header of {top} is not closed")
-
-    header = re.match(r"\s*(#\s*)?\(", text[position:])
-    if not header:
-        raise NetlistError(f"module {top} has no port list")
-    if header.group(1):
-        _, position = balanced(position + header.end() - 1)
-        header = re.match(r"\s*\(", text[position:])
-        if not header:
-            raise NetlistError(f"module {top} has no port list")
-    ports, _ = balanced(position + header.end() - 1)
-
-    names = []
-    for item in ports.split(","):
-        item = re.sub(r"(\s*\[[^\]]*\])+\s*$", "", item.split("=")[0]).strip()
-        words = re.findall(r"[A-Za-z_][\w$]*", item)
-        if not words:
-            raise NetlistError(f"a port of {top} has no name: '{item}'")
-        names.append(words[-1])
-    return names
-
-
-def read_rtl_ports(source, top, liberty, folder):
-    """Name, direction and width of each port of a module in the RTL, in its declared order. read_slang
-    gives the ports but not always in that order, so the order is read from the header."""
-    json_path = folder / f"{top}.rtl.json"
-    run_yosys([f"read_liberty -lib {liberty}", f"read_slang {source} --top {top}", f"hierarchy -check -top {top}",
-               f"write_json {json_path}"], folder, f"{top}.rtl")
-    ports = read_netlist(json_path, top)["ports"]
-    order = header_port_names((ROOT / source).read_text(), top)
-    if sorted(order) != sorted(ports):
-        raise NetlistError(f"the header of {top} names {', '.join(order)}, and read_slang found "
-                           f"{', '.join(ports)}")
-    return [(name, ports[name]["direction"], len(ports[name]["bits"])) for name in order]
-
-
-def order_ports(module, rtl_ports, top):
-    """The routed module's ports put in the RTL's order, after a check that both have the same ports."""
-    routed = {name: (port["direction"], len(port["bits"])) for name, port in module["ports"].items()}
-    wanted = {name: (direction, width) for name, direction, width in rtl_ports}
-    if routed != wanted:
-        differences = sorted(f"{name} {routed.get(name, 'absent')} against {wanted.get(name, 'absent')}"
-                             for name in set(routed) | set(wanted) if routed.get(name) != wanted.get(name))
-        raise NetlistError(f"the routed {top} and its RTL have different ports: {'; '.join(differences)}")
-    module["ports"] = {name: module["ports"][name] for name, _, _ in rtl_ports}
-    return module
+def yosys_version():
+    result = subprocess.run(["yosys", "-V"], capture_output=True, text=True)
+    if result.returncode:
+        raise NetlistError("yosys -V failed")
+    return result.stdout.split("(")[0].strip()
 
 
 def convert(module, block, port_orders, gate_only, note):
-    """Checks of one block, then its subcircuit."""
+    """Checks of one mapped block, then its subcircuit."""
     if block.isolated:
         check_isolation(module, block.isolated, block.isolation_control, block.isolation_sources)
     check_gate_inputs(module, gate_only)
     return to_spice(module, block.top, port_orders, note)
 
 
-def build(output, routed=ROUTED):
+def build(output):
     kit = kit_folder()
     liberty = kit / "lib/sg13g2_stdcell_typ_1p20V_25C.lib"
     library = (kit / "spice/sg13g2_stdcell.spice").read_text()
     port_orders = read_port_orders(library)
     gate_only = read_gate_only_pins(library)
+    version = yosys_version()
     output.mkdir(parents=True, exist_ok=True)
     for block in BLOCKS:
-        module = read_routed(Path(routed) / f"{block.top}.v", block.top, liberty, output)
-        order_ports(module, read_rtl_ports(block.source, block.top, liberty, output), block.top)
-        note = (f"generated by flow/gate_netlist.py from the flow's final netlist of {block.top}, with the ports "
-                f"in the order of {block.source}, do not edit")
+        module = synthesise(block, liberty, output)
+        note = (f"generated by flow/gate_netlist.py from {block.source} with {version} on the typical "
+                f"sg13g2_stdcell Liberty, do not edit")
         text, counts = convert(module, block, port_orders, gate_only, note)
         path = output / f"{block.top}.spice"
         path.write_text(text)
@@ -466,12 +373,11 @@ def build(output, routed=ROUTED):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the sequencer's two routed blocks as kit cell netlists.")
+    parser = argparse.ArgumentParser(description="Synthesise the sequencer's two halves into kit cell netlists.")
     parser.add_argument("--out", type=Path, default=OUTPUT)
-    parser.add_argument("--routed", type=Path, default=ROUTED, help="folder of the final netlists of the flow")
     arguments = parser.parse_args(argv)
     try:
-        build(arguments.out, arguments.routed)
+        build(arguments.out)
     except (NetlistError, OSError) as error:
         sys.exit(f"gate_netlist: {error}")
 

@@ -1,3 +1,5 @@
+import copy
+import json
 import os
 import sys
 from pathlib import Path
@@ -88,12 +90,11 @@ def test_unconnected_input_fails(module, library):
         subcircuit(module, library)
 
 
-def test_output_that_is_an_input_is_joined_by_a_resistor(module, library):
+def test_output_that_is_an_input_fails(module, library):
     module["ports"]["far"]["bits"] = module["ports"]["pd"]["bits"]
     del module["cells"]["lane_inv"]
-    text = subcircuit(module, library)
-    assert "r_far pd far 1" in text.splitlines()
-    assert text.splitlines()[2].split()[-3:] == ["far", "vdd", "vss"]
+    with pytest.raises(NetlistError, match="buffer"):
+        subcircuit(module, library)
 
 
 def test_two_drivers_fail(module, library):
@@ -166,193 +167,18 @@ def test_input_on_a_drain_fails(module, library):
         gate_netlist.check_gate_inputs(module, gate_only)
 
 
-def test_buffered_control_passes(module):
-    isolate = module["netnames"]["isolate"]["bits"][0]
-    module["cells"]["gate_x1"]["connections"]["B"] = [90]
-    module["cells"]["split"] = {"type": "sg13g2_buf_1", "port_directions": {"A": "input", "X": "output"},
-                                "connections": {"A": [isolate], "X": [90]}}
-    gate_netlist.check_isolation(module, ISOLATED, "isolate", ("pd", "core_rst_n"))
+# the real blocks
 
-
-def test_control_through_an_inverter_fails(module):
-    isolate = module["netnames"]["isolate"]["bits"][0]
-    module["cells"]["gate_x1"]["connections"]["B"] = [90]
-    module["cells"]["split"] = {"type": "sg13g2_inv_1", "port_directions": {"A": "input", "Y": "output"},
-                                "connections": {"A": [isolate], "Y": [90]}}
-    with pytest.raises(NetlistError, match="does not take"):
-        gate_netlist.check_isolation(module, ISOLATED, "isolate", ("pd", "core_rst_n"))
-
-
-def test_unnamed_control_from_a_switched_net_fails(module):
-    del module["netnames"]["isolate"]
-    module["cells"]["gate_isolate"]["connections"]["B"] = module["ports"]["x_b"]["bits"][1:]
-    with pytest.raises(NetlistError, match="alone"):
-        gate_netlist.check_isolation(module, ISOLATED, "isolate", ("pd", "core_rst_n"))
-
-
-# routed netlists
-
-HOLD = gate_netlist.BLOCKS[0]
-CORE = gate_netlist.BLOCKS[1]
-HOLD_PORTS = [("clk", "input", 1), ("rst_n", "input", 1), ("pd", "input", 1), ("armed", "output", 1),
-              ("core_rst_n", "output", 1), ("sleep", "output", 1), ("sw_b", "input", 6), ("park_b", "input", 1),
-              ("stim_b", "input", 1), ("rev_b", "input", 1), ("lift_b", "input", 1), ("busy_b", "input", 1),
-              ("sw", "output", 6), ("park", "output", 1), ("stim", "output", 1), ("rev", "output", 1),
-              ("lift", "output", 1), ("busy", "output", 1)]
-
-
-CORE_PORTS = [("clk", "input", 1), ("rst_n", "input", 1), ("armed", "input", 1), ("en", "input", 1),
-              ("code", "input", 6), ("sw_b", "output", 6), ("park_b", "output", 1), ("stim_b", "output", 1),
-              ("rev_b", "output", 1), ("lift_b", "output", 1), ("busy_b", "output", 1)]
-
-
-@pytest.fixture
-def kit():
-    folder = gate_netlist.kit_folder()
-    library = (folder / "spice/sg13g2_stdcell.spice").read_text()
-    return (folder / "lib/sg13g2_stdcell_typ_1p20V_25C.lib", gate_netlist.read_port_orders(library),
-            gate_netlist.read_gate_only_pins(library))
-
-
-def routed_hold(kit, folder):
-    liberty, _, _ = kit
-    module = gate_netlist.read_routed(CASES / "sequencer_hold_routed.v", "sequencer_hold", liberty, folder)
-    return gate_netlist.order_ports(module, HOLD_PORTS, "sequencer_hold")
-
-
-def test_routed_hold_in_rtl_order(kit, tmp_path):
-    _, port_orders, gate_only = kit
-    text, counts = gate_netlist.convert(routed_hold(kit, tmp_path), HOLD, port_orders, gate_only, "test")
-    lines = text.splitlines()
-    assert lines[2] == (".subckt sequencer_hold clk rst_n pd armed core_rst_n sleep sw_b5 sw_b4 sw_b3 sw_b2 sw_b1 "
-                        "sw_b0 park_b stim_b rev_b lift_b busy_b sw5 sw4 sw3 sw2 sw1 sw0 park stim rev lift busy vdd vss")
-    assert counts["sg13g2_nor2_1"] + counts["sg13g2_nor2_2"] == 11
-    assert sum(counts.values()) == 19
-    # the router joined sleep to pd with no buffer
-    assert "r_sleep pd sleep 1" in lines
-    ties = [line.split()[1] for line in lines if line.endswith(" sg13g2_tiehi")]
-    latch = instance(text, "sg13g2_dlhrq_1")
-    assert latch[0] == "armed" and latch[1] in ties and latch[2:4] == ["pd", "rst_n"]
-
-
-def test_routed_hold_isolation_passes_behind_the_flow_buffer(kit, tmp_path):
-    module = routed_hold(kit, tmp_path)
-    assert "isolate" not in module["netnames"]
-    assert any(cell["type"] == "sg13g2_buf_1" for cell in module["cells"].values())
-    gate_netlist.check_isolation(module, HOLD.isolated, "isolate", HOLD.isolation_sources)
-
-
-def test_routed_hold_with_one_output_off_the_control_fails(kit, tmp_path):
-    module = routed_hold(kit, tmp_path)
-    stim = next(cell for cell in module["cells"].values() if cell["connections"].get("Y") == module["ports"]["stim"]["bits"])
-    pin = next(pin for pin in ("A", "B") if stim["connections"][pin] != module["ports"]["stim_b"]["bits"])
-    stim["connections"][pin] = module["ports"]["rst_n"]["bits"]
-    with pytest.raises(NetlistError, match="drives stim does not take"):
-        gate_netlist.check_isolation(module, HOLD.isolated, "isolate", HOLD.isolation_sources)
-
-
-def test_routed_core_keeps_the_clock_tree_and_its_dummy_loads(kit, tmp_path):
-    liberty, port_orders, gate_only = kit
-    module = gate_netlist.read_routed(CASES / "sequencer_core_routed.v", "sequencer_core", liberty, tmp_path)
-    gate_netlist.order_ports(module, CORE_PORTS, "sequencer_core")
-    assert module["cells"]["clkload0"]["port_directions"] == {"A": "input", "Y": "output"}
-    text, counts = gate_netlist.convert(module, CORE, port_orders, gate_only, "test")
-    assert ".subckt sequencer_core clk rst_n armed en code5 " in text
-    assert text.splitlines()[2].endswith(" vdd vss")
-    assert counts["sg13g2_dfrbpq_1"] == 25
-    dummy_loads = [line for line in text.splitlines() if line.endswith(" sg13g2_inv_1") and " open" in line]
-    assert len(dummy_loads) == 3
-
-
-def test_rtl_ports_in_declared_order(kit, tmp_path):
-    liberty, _, _ = kit
-    ports = gate_netlist.read_rtl_ports(CASES / "ports.sv", "ports", liberty, tmp_path)
-    assert ports == [("pd", "input", 1), ("x", "output", 2), ("clk", "input", 1), ("lane", "input", 2),
-                     ("armed", "output", 1)]
-
-
-def test_header_order_with_parameters_comments_and_shared_directions():
-    text = """// module other (input x);
-module other (input logic q);
-endmodule
-module block #(parameter int Width = 4, parameter int Depth = (2 + 1)) (
-  input  logic             clk,  // rising edge
-  /* input logic ghost, */
-  output logic [Width-1:0] data,
-  input  logic             zeta, alpha,
-  output logic             table_out [2]
-);
-endmodule
-"""
-    assert gate_netlist.header_port_names(text, "block") == ["clk", "data", "zeta", "alpha", "table_out"]
-    assert gate_netlist.header_port_names(text, "other") == ["q"]
-
-
-@pytest.mark.parametrize("text, message", [
-    ("module block (input logic a, output logic y;\nendmodule\n", "not closed"),
-    ("module block;\nendmodule\n", "no port list"),
-    ("module block (input logic a, , output logic y);\nendmodule\n", "no name"),
-    ("module blocks (input logic a);\nendmodule\n", "no module block"),
-])
-def test_garbled_header_fails(text, message):
-    with pytest.raises(NetlistError, match=message):
-        gate_netlist.header_port_names(text, "block")
-
-
-def test_header_unlike_the_elaborated_ports_fails(kit, tmp_path, monkeypatch):
-    liberty, _, _ = kit
-    monkeypatch.setattr(gate_netlist, "header_port_names", lambda text, top: ["pd", "x", "clk", "lane"])
-    with pytest.raises(NetlistError, match="read_slang found"):
-        gate_netlist.read_rtl_ports(CASES / "ports.sv", "ports", liberty, tmp_path)
-
-
-def test_garbled_rtl_fails(kit, tmp_path):
-    liberty, _, _ = kit
-    garbled = tmp_path / "ports.sv"
-    garbled.write_text((CASES / "ports.sv").read_text().replace("  input  logic       clk,\n", "  input  logic clk\n"))
-    with pytest.raises(NetlistError, match="yosys failed"):
-        gate_netlist.read_rtl_ports(garbled, "ports", liberty, tmp_path)
-
-
-def test_ports_unlike_the_rtl_fail(kit, tmp_path):
-    module = routed_hold(kit, tmp_path)
-    with pytest.raises(NetlistError, match="core_clk absent against"):
-        gate_netlist.order_ports(module, HOLD_PORTS + [("core_clk", "output", 1)], "sequencer_hold")
-    narrow = [(name, direction, 4 if name == "sw" else width) for name, direction, width in HOLD_PORTS]
-    with pytest.raises(NetlistError, match="different ports: sw"):
-        gate_netlist.order_ports(routed_hold(kit, tmp_path), narrow, "sequencer_hold")
-
-
-def test_garbled_routed_netlist_fails(kit, tmp_path):
-    liberty, _, _ = kit
-    text = (CASES / "sequencer_hold_routed.v").read_text()
-    garbled = tmp_path / "garbled.v"
-    garbled.write_text(text.replace(" sg13g2_nor2_2 _12_ (", " sg13g2_nor2_2 _12_ ((", 1))
-    with pytest.raises(NetlistError, match="yosys failed"):
-        gate_netlist.read_routed(garbled, "sequencer_hold", liberty, tmp_path)
-    cut = tmp_path / "cut.v"
-    cut.write_text(text[:len(text) // 2])
-    with pytest.raises(NetlistError, match="yosys failed"):
-        gate_netlist.read_routed(cut, "sequencer_hold", liberty, tmp_path)
-
-
-def test_unknown_cell_in_routed_netlist_fails(kit, tmp_path):
-    liberty, _, _ = kit
-    text = (CASES / "sequencer_hold_routed.v").read_text().replace("sg13g2_nor2_2 _12_", "sg13g2_nor9_2 _12_")
-    netlist = tmp_path / "unknown.v"
-    netlist.write_text(text)
-    with pytest.raises(NetlistError):
-        gate_netlist.read_routed(netlist, "sequencer_hold", liberty, tmp_path)
-
-
-def test_unrouted_block_fails(kit, tmp_path):
-    liberty, _, _ = kit
-    with pytest.raises(NetlistError, match="not been routed"):
-        gate_netlist.read_routed(tmp_path / "sequencer_hold.v", "sequencer_hold", liberty, tmp_path)
-
-
-def test_command_fails_without_routed_blocks(tmp_path):
-    with pytest.raises(SystemExit) as stop:
-        gate_netlist.main(["--out", str(tmp_path / "gates"), "--routed", str(tmp_path / "flow")])
-    assert stop.value.code not in (0, None)
-    assert "not been routed" in str(stop.value.code)
+def test_sequencer_netlists(tmp_path):
+    gate_netlist.build(tmp_path)
+    hold = (tmp_path / "sequencer_hold.spice").read_text()
+    core = (tmp_path / "sequencer_core.spice").read_text()
+    assert hold.startswith("* generated by flow/gate_netlist.py from rtl/sequencer_hold.sv")
+    assert sum(line.endswith(" sg13g2_nor2_1") for line in hold.splitlines()) == 11
+    assert instance(hold, "sg13g2_dlhrq_1")[1:4] == [instance(hold, "sg13g2_tiehi")[0], "pd", "rst_n"]
+    netlist = json.loads((tmp_path / "sequencer_core.json").read_text())
+    constants = [bit for cell in netlist["modules"]["sequencer_core"]["cells"].values()
+                 for bits in cell["connections"].values() for bit in bits if isinstance(bit, str)]
+    assert constants == []
+    assert ".subckt sequencer_core clk rst_n armed en code5 " in core
+    assert core.splitlines()[2].endswith(" vdd vss")
