@@ -1,7 +1,7 @@
 * two level shifters holding still on the clamp's ok line while the rest of the bank switches at once
 
-.param rise_at = 3u
-.param fall_at = 3.04u
+.param rise_at = 5u
+.param fall_at = 5.04u
 
 .include shifter_bank.sp
 
@@ -25,7 +25,7 @@ cw_low_b low_hb 0 10f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 3.08u 0 10n uic
+tran 0.1n 5.08u 0 50n uic
 let ok = v(ok)
 let vddh = v(vddh)
 let bank_in = v(sw5)

@@ -1,7 +1,7 @@
 * the site's level-shifter bank switching into its own loads, both edges
 
-.param rise_at = 3u
-.param fall_at = 3.04u
+.param rise_at = 5u
+.param fall_at = 5.04u
 
 .include shifter_bank.sp
 
@@ -13,7 +13,7 @@ set wr_singlescale
 set wr_vecnames
 * stop 40 ns after fall_at. the step control takes steps of 5 to 65 ps across the edges,
 * so tmax only sets the pace of the wait for the clamp.
-tran 0.1n 3.08u 0 10n uic
+tran 0.1n 5.08u 0 50n uic
 let ok = v(ok)
 let sw0_in = v(sw0)
 let sw1_in = v(sw1)

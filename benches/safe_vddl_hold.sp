@@ -21,8 +21,10 @@ xload we_load ce electrode_load
 .include switch_currents.sp
 
 * currents here are judged to 1% of full scale or to 0.5 LSB, so the looser reltol is used; it takes about
-* 30% less cpu time than the site-wide 1e-4 and gave the same figures to three digits
-.option reltol=1e-3
+* 30% less cpu time than the site-wide 1e-4 and gave the same figures to three digits.
+* cshunt puts 0.1 fF from every node to ground. without it, and with a 20 ns step limit, the run stopped at
+* slow_cold and at one more corner after the clamp took its pull-up from a reference
+.option reltol=1e-3 cshunt=1e-16
 
 * xspice lowers trtol to 1 in a deck with digital parts. the supplies come up at that tolerance, because a newton
 * iterate of the power-up from zero can otherwise take a psp device to a nan. the rest of the run goes on at the
@@ -31,7 +33,7 @@ xload we_load ce electrode_load
 set wr_singlescale
 set wr_vecnames
 stop when time > 4u
-tran 5n 50u 0 20n uic
+tran 5n 50u 0 200n uic
 delete all
 set xtrtol=7
 resume

@@ -7,8 +7,9 @@ vlow vddl 0 pwl(0 0 20n {vddl})
 vhigh vddh 0 pwl(0 0 20n 0 1.02u {vdd})
 
 * inputs
-* the bank waits until 3 us because vddl_clamp holds it until about 0.92 us at slow_cold and
-* 3.6 V. every input switches at once, pd inverted so that run_l moves with the rest.
+* the bank waits until 5 us because the clamp's reference, started by the vddh ramp, holds ok
+* below 90% of vddh until about 3.5 us at slow_cold. every input switches at once, pd inverted so
+* that run_l moves with the rest.
 vbank bank 0 pwl(0 0 {rise_at} 0 {rise_at + 1n} {vddl} {fall_at} {vddl} {fall_at + 1n} 0)
 vpd pd_src 0 pwl(0 {vddl} {rise_at} {vddl} {rise_at + 1n} 0 {fall_at} 0 {fall_at + 1n} {vddl})
 r_sw0 bank sw0 200
