@@ -43,6 +43,9 @@ without mismatch ran once at each corner. dnl and level_shifter ran two mismatch
 bench the five samples of its rows (with its VDDH 3.6 V row also at each corner). The pulse figures at slow_cold_high
 are those of the pulse measure as mended after this run (the note "Opposite spike read as the reversal" among the
 design failures), read again from the same waveform. The first reading was 100% on every pulse row there.
+The table's clamp rows are those of the first-cut clamp. The clamp has since been redrawn around a reference, and
+only its trip and release benches and the headroom bench at fast_wcs were run again at the crossings, which the
+last two notes below give.
 
 .. list-table::
    :header-rows: 1
@@ -123,11 +126,14 @@ slow_cold_high, headroom
    is a limit of the bench, not a miss of the row, which is set at slow_cold alone.
 
 fast_wcs, headroom, and slow_bcs, clamp trip sample 2
-   Both runs stopped with "timestep too small" at the first node of the clamp's long pull-up stack (``pullup_1``),
-   about 0.45 us into the VDDH ramp while VDDL is absent. The stack's inner nodes are charged only through
-   subthreshold channels at that point. Not mended; it stands in ``signoff/pending`` as ``clamp_pull_up_timestep``.
+   With the first-cut clamp both runs stopped with "timestep too small" at the first node of its long pull-up stack,
+   about 0.45 us into the VDDH ramp while VDDL was absent. The clamp now takes its pull-up from a reference and has
+   no such stack. A run of the clamp trip and release decks at every crossing corner, five samples each, had no
+   timestep stop, and the headroom deck at fast_wcs ran to its end. Its measure then found, as at slow_cold_high, that
+   WE never falls through 0.6 V at VDDH 3.6 V (it ends at 0.73 V), a limit of the bench and not a miss of the row.
 
 Clamp rows
-   With VDDH at 3.6 V the rising-trip margin reads -28.7 to -39.6 mV at both slow crossings, as at slow_cold, and 86
-   to 97 mV at both fast ones. clamp_reset_hold reads 0.97 us at slow_cold_high. Both rows stand in
-   ``signoff/pending`` already.
+   With the reference-fed clamp, the rising trip read up to 1.045 V at slow_bcs in its VDDH 3.6 V row (34.7 mV of
+   margin) and the falling trip down to 0.758 V at fast_wcs, over five samples. ok rose 0.6 to 2.9 us after VDDL was
+   good, the latest at fast_hot_low, where the site benches, which bring VDDL up by 1.5 us and release PD at 5.5 us,
+   would see the clamp release the reset at about the moment of the release. The site benches were not run there.

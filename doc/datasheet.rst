@@ -20,12 +20,18 @@ bridge. A self-biased wide-swing cascode bias with a start-up path feeds the OTA
 A sequencer on VDDL counts the wake-up and the four phases. Level shifters with a cross-coupled PMOS latch carry its
 outputs to the VDDH gate drivers of the bridge, which make the break-before-make gaps. A VDDH-powered clamp forces
 every shifter into the safe state whenever VDDL is too low for them to switch, and holds the sequencer in reset until
-VDDL has been good for about 1 us.
+VDDL has been good for about 1 us. Its detector is a stack of hv NMOS with the gate on VDDL, a scaled copy of the
+shifters' pull-down, and its pull-up is a copy of a beta-multiplier reference on the kit's rhigh resistor. That
+current does not depend on VDDH and rises over the corners about as much as the detector's, so both trips hold over
+the whole VDDH range.
 
-The sequencer's switched logic sits behind a VDDL header that is off in power-down. An always-powered part on VDDL
-keeps the arm latch, which PD high sets and the clamp's reset clears, releases the switched logic from reset on the
-first falling clock edge after PD falls, and isolates every output while PD is high or the switched logic is in
-reset.
+The sequencer's switched logic sits behind a VDDL header that is off in power-down, together with the EN and CODE
+input buffers, and an hv NMOS discharges the switched rail while it is off. An always-powered part on VDDL keeps the
+arm latch, which PD high sets and the clamp's reset clears, releases the switched logic from reset on the first
+falling clock edge after PD falls, and isolates every output while PD is high or the switched logic is in reset. Its
+isolation gates drive the level shifters and BUSY directly, and the switched logic takes its clock through the kit's
+clock gate, enabled by that reset release, so no clock edge reaches it in power-down. The PD input buffer is the only
+other cell on VDDL.
 
 Ports
 -----
@@ -103,6 +109,27 @@ the discharge rail. One pulse is delivered for each release, so the pulse rate i
 A change of CODE or EN during a pulse has no effect. PD high during a pulse ends it at once in the safe state, which
 leaves that pulse unbalanced, and the discharge switches then bleed the charge. After the clamp's reset the sequencer
 is disarmed until it has seen PD high, so a VDDL recovery with PD held low starts no pulse.
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - requirement or behaviour
+   * - supply order
+     - VDDH comes up before VDDL. The benches bring VDDH up first, and the other order is not simulated.
+   * - PD at power-up
+     - PD stays high until the clamp has released the sequencer's reset, at most 2.8 us after VDDL is in
+       range (slow_cold), so that the first release delivers a pulse.
+   * - PD, EN and CODE against CLK
+     - Each changes 1 to 200 ns after a rising CLK edge, the window in which the flow times them.
+   * - PD falling while CLK is high
+     - CODE is latched on the next rising edge, and stim begins on the eighth rising edge after the release.
+   * - PD falling while CLK is low
+     - Everything happens one cycle later, and stim begins on the ninth rising edge after the release (a scratch run
+       of the RTL in Icarus).
+   * - PD rising
+     - The analog site goes safe at once. The clock gate lets a high CLK phase that has begun run to its end, so the
+       switched logic never sees a short clock pulse.
 
 Characteristics
 ---------------
@@ -329,16 +356,63 @@ Power-up and power-down
 -----------------------
 
 VDDH comes up first. The clamp holds every level shifter in its safe state until VDDL is high enough for them to
-switch, and holds the sequencer in reset for a further 1.1 us at fast_hot to 1.5 us at slow_cold. At slow_cold the
-clamp's output rises about 1.9 us after VDDL reaches 1.08 V, so the reset is released up to 3.4 us after VDDL is in
-range, and PD must be held high until then for the first release to deliver a pulse. The site benches ramp VDDL to
-its value by 1.5 us and release PD at 5.5 us.
+switch, and holds the sequencer in reset for a further 1.1 us at fast_hot to 1.6 us at slow_cold. Its output rises
+0.62 to 1.22 us after VDDL reaches 99% of its value (the latest at slow_cold, clamp_release bench), so the reset is
+released up to 2.8 us after VDDL is in range, and PD must be
+held high until then for the first release to deliver a pulse. The site benches ramp VDDL to its value by 1.5 us and
+release PD at 5.5 us. The clamp's rising trip keeps at least 34.5 mV below 1.08 V and its falling trip at least
+51.3 mV above the level shifters' floor at every locked corner, at VDDH 3.0 and 3.6 V and on VDDL ramps of 20 and
+10 mV/us, over five mismatch samples. It draws 32.8 to 40.2 nA at fast_hot against its 20 nA budget, a row that stands out of
+reach after four recorded attempts on its design (doc/attempts).
 
-In power-down the sequencer's switched logic is unpowered, and the power_down bench (fast_hot, clock running, sequencer
-as kit cells behind its header) reads 68.7 nA from VDDH and 391 nA from VDDL, 460 nA in all, against the 50 nA of the
-stretch row. The clamp draws about 58 nA of the VDDH share. The IREF pin still takes 8.04 uA in power-down, because
-the site shunts the reference to VSS and does not turn it off, so the controller should turn the reference off
-itself.
+When the whole shifter bank switches at once, the clamp's ok line dips by up to 26 % of VDDH for about 2 ns through
+the ok-gated devices of the shifters. Two shifters that hold their state on the same line move their outputs by at
+most 0.43 % of VDDH (row ``bank_bounce``, slow_cold and tt at VDDH 3.6 V).
+
+In power-down the sequencer's switched logic is unpowered and its rail is discharged. The power_down bench (fast_hot,
+clock running, sequencer as kit cells) releases PD, runs into the stim phase, asserts PD
+again 2 us into stim, and averages the supply currents from 5.5 to 9.5 us after that, when the switched rail is
+below 0.1 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - current at fast_hot
+   * - from VDDH, the clamp, the shifters' outputs and the analog leakage
+     - 49.3 nA
+   * - VDDL, the always-powered sequencer part
+     - 160.7 nA
+   * - VDDL, the PD input buffer
+     - 6.1 nA
+   * - VDDL, the header and the rail discharge
+     - 0.16 nA
+   * - VDDL, the analog site (the shifters' input inverters, the PD inverter and the keep return)
+     - 21.4 nA
+   * - total
+     - 237.7 nA
+
+The total misses the 50 nA of the stretch row. The clamp's own current is given by the clamp_current row above. Of
+the always-powered part, a run of each cell alone in its power-down state at fast_hot gave the kit's clock gate
+47 nA with the clock running, each of the eleven isolation gates 4.8 nA, the arm latch 20 nA and the wake flop 19 nA.
+The routed always-powered block also carries a clock tree of three sg13g2_buf_4 on its clock input, which switches
+with the clock in power-down; on the routed netlists, at an earlier commit, that part drew 420 nA. Across its
+isolation the level-shifter inputs move by
+at most 0.005 mV while the switched rail collapses (row ``pd_isolation_glitch``). The IREF pin still takes 8.04 uA in
+power-down, because the site shunts the reference to VSS and does not turn it off, so the controller should turn the
+reference off itself.
+
+After a pulse and 5 us of power-down, the inner nodes of the unit stacks, the nodes N, R and S, several nodes of the
+bias generator and the bridge's inner gate nodes sit 0.12 to 0.23 V below VSS (code_path deck at tt, a copy that saves
+every node). The switches that open as the site goes safe leave them there, and nothing but their own junctions to
+the substrate gives them a DC path. Those junctions are forward-biased by at most 0.23 V, far too little to conduct,
+so the nodes stay put without drawing current, and the next release drives each of them from its own switch. The
+second release of the code_path deck starts from these levels and meets its row at every corner.
+
+The safe-state rows judge the site's own currents: the sink current through S and the current from VDDH through the
+two top switches. The charge left on the electrode capacitors after a cut phase bleeds back through the discharge
+switches, which neither current carries, so it is never mistaken for drive, and drive in either direction is never
+hidden by it.
 
 Electrode and reference pins
 ----------------------------
@@ -371,9 +445,10 @@ electrode pin leaves the rails only briefly at the phase edges, and the largest 
      - 0.05 V
 
 The times are those spent more than 0.1 V beyond the rail. The IREF pin takes 8.0 uA from a PMOS mirror on VDDH in
-the benches. Node X, the pin, rises from 0.01 V at the release to at most 1.40 V (fast_hot), 1.76 V (tt) and
-2.16 V (slow_cold), so the source needs 0.84 V of headroom below VDDH at slow_cold (row
-``iref_headroom``).
+the benches. The reference source must hold its current with the pin up to 0.3 V below VDDH (row
+``iref_headroom``). Node X, the pin, rises from 0.01 V at the release to at most 1.40 V (fast_hot), 1.76 V (tt) and
+2.16 V (slow_cold), so at slow_cold, with VDDH at 3.0 V, the pin stays 0.84 V below VDDH against the 0.3 V
+required.
 
 No noise figure is given. ngspice's devices are silent in transient, and no ``.noise`` run has been made of the
 site.
@@ -437,19 +512,27 @@ Sequencer
 The sequencer's testbench (benches/logic/sequencer_tb.sv) compares the RTL with a reference model of the phases on
 every cycle. Its 17 cases are the normal pulse at codes 0, 1, 11, 42 and 63, EN low at the eighth edge, PD asserted
 in each phase and in the idle state, a header turn-on with the switched side's outputs unknown, a reset released
-with PD low and with PD high, and a change of CODE and of EN during a pulse. All pass. The reset test starts every
-flop and the arm latch unknown and counts no unknown output after reset.
+with PD low and with PD high, and a change of CODE and of EN during a pulse. Throughout every case it also fails on
+any clock edge that reaches the switched logic while PD is high, and on any clock pulse there shorter than half a
+period. All pass. The reset test starts every flop and the arm latch unknown and counts no unknown output after
+reset.
 
-flow/run_flow.py synthesises the sequencer with Yosys (read_slang) on sg13g2_stdcell and routes it with the kit's
-stock OpenROAD flow. The routed block has 152 cells besides its fillers, 27 of them sequential (26 flip-flops and
-the arm latch), on a die of 122 by 122 um, with
-no routing, DRC or antenna violation. With a 5% derate its worst setup slack is 298 ns (slow corner) and its worst
-hold slack 0.14 ns (fast corner).
+flow/run_flow.py takes the always-powered part and the switched logic through the kit's stock OpenROAD flow as two
+blocks, each synthesised with Yosys (read_slang) on sg13g2_stdcell and routed on a die of 140 by 140 um, and times
+both at the slow and fast corners with a 5% derate. The always-powered block has 24 cells and the switched
+block 124 besides their fillers, with no routing, DRC or antenna violation. The worst setup slack over both is
+298.6 ns (always-powered block, slow corner) and the worst hold slack 0.12 ns (always-powered block, fast corner). The gate-level SPICE that the power_down and gate-level benches
+simulate is synthesised from the same two blocks apart by flow/gate_netlist.py (18 and 102 cells, without the clock
+tree and the resizing of the routed blocks), which checks the isolation of every output, because the routed
+netlists stopped the gate-level pulse with "timestep too small" under every setting tried.
 
 Open items
 ----------
 
-The rows still missed stand in ``signoff/pending`` with their reasons: the clamp's rising trip at VDDH 3.6 V and its
-current, and the power-down current (stretch). The two clamp rows stand out of reach of the first-cut clamp after
-four recorded attempts, whose records are in ``doc/attempts``, so a release may carry them as unmet. The release and pulse with the sequencer as kit cells behind its
-header (``gate_level_pulse``) is met at tt.
+The rows and parts still open stand in ``signoff/pending`` with their reasons. The clamp's current misses its
+20 nA budget and stands out of reach of its reference-fed design after four recorded attempts, whose records are in
+``doc/attempts``, so a release may carry it as unmet. The power-down current misses its stretch row. The gate-level
+benches simulate the sequencer's two blocks synthesised apart and not as routed. The sink OTA slews below its
+wake-up budget at slow_cold, and two operating points (the stability deck at one crossing corner, the parked bridge)
+are still open. The release and pulse with the sequencer as kit cells behind its header (``gate_level_pulse``) is
+met at tt.

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had not written it, working concrete cases by hand. Their
 eleven faults (R1 to R11) were fixed in the plan before any circuit was drawn up. A second reading of the plan and the
-specification found four more cases (S1 to S4), which were checked against the first circuit. The table gives each
-case, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet,
+specification found four more cases (S1 to S4), which were checked against the first circuit. A third reading, of
+the always-on domain as built, with one whole run and short runs of the gate-level logic, found five more (T1 to T5).
+The table gives each case, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet,
 the key of its open item in ``signoff/pending`` is given instead.
 
 .. list-table::
@@ -127,3 +128,50 @@ the key of its open item in ``signoff/pending`` is given instead.
      - The layout script writes every segment of the vss, n and r buses from the drawn geometry, and a generator
        splits each unit's terminals onto its own bus nodes in a copy of the extraction.
      - Project rows ``bus_dnl``, ``bus_fs_error_typical`` and ``bus_fs_error`` of the ``dnl_bus`` bench, every corner.
+   * - T1
+     - high
+     - At ss, -10 C and VDDH 3.6 V the first-cut clamp released ok at VDDL 1.109 to 1.120 V on a 20 mV/us ramp,
+       above the 1.08 V minimum, because its pull-up conducted with VDDH less VDDL on its gate, so the rising trip
+       followed VDDH.
+     - The clamp's pull-up is a copy of a beta-multiplier reference on the kit's rhigh resistor, whose current does
+       not depend on VDDH and rises over the corners about as much as the detector's. The clamp still draws more than
+       its 20 nA budget at fast_hot, which stands out of reach after four recorded attempts on this design.
+     - Rows ``clamp_rise_margin``, ``clamp_rise_margin_high_vddh``, ``clamp_rise_margin_low_vddh``,
+       ``clamp_fall_margin`` and its VDDH variants of the ``clamp_trip`` bench, and ``clamp_rise_margin_soft_start``
+       and ``clamp_fall_margin_soft_start`` on a 10 mV/us ramp, over five mismatch samples; the clamp trip and release
+       decks at every crossing corner.
+   * - T2
+     - high
+     - In power-down at fast_hot, 370 of the 390 nA drawn from VDDL came from always-powered logic: the clock driving
+       the unpowered core's clock pins, the always-on cells and 21 kit buffers on the pins and outputs. The power-down
+       bench ended before the core was ever powered.
+     - The core's clock passes the kit's clock gate in the always-powered part, enabled by the core's reset release.
+       The EN and CODE buffers sit on the switched rail, the isolation gates drive the shifters and BUSY themselves,
+       and the PD buffer is the only kit buffer left on VDDL. The switched rail is discharged while asleep.
+     - ``power_down`` bench at fast_hot: PD released, the site run into the stim phase, PD asserted again, the current
+       of each block read after the switched rail has come down (stretch row ``pd_current``); project row
+       ``pd_isolation_glitch``; the sequencer's testbench fails on any core clock edge in power-down.
+   * - T3
+     - medium
+     - The gate-level SPICE was synthesised apart from the routed block, which the flow routed flat on one supply.
+     - The always-powered part and the switched core are routed as two blocks. The gate-level SPICE is still
+       synthesised from the same two blocks apart, because the routed netlists stopped the gate-level pulse with
+       "timestep too small" under every setting tried (Design failures, "Routed netlists stopped the gate-level
+       pulse").
+     - Rows ``setup_slack``, ``hold_slack`` and ``flow_violations``, worst over both blocks. The simulation of the
+       routed netlists stays open in ``signoff/pending`` as ``gate_netlist_unrouted``.
+   * - T4
+     - medium
+     - The gate-level release and pulse stopped with "timestep too small" at the clock pin, and the results table
+       read "not run" for a bench that ran and stopped.
+     - The deck dropped the option overrides that fought each other and takes its clock from a pwl with every edge
+       listed. The results table prints "no value" with the stop.
+     - Project row ``gate_level_pulse`` at tt; tests of measure/results_table.py.
+   * - T5
+     - medium
+     - The safe-state measure subtracted the load's own bleed whenever the measured current flowed the same way, so a
+       drive of up to 42 % of full scale in the discharge direction would have read 0 %.
+     - The safe decks read the sink current through S and the current from VDDH through the top switches, which the
+       bleed through the discharge switches never carries.
+     - Project rows ``safe_pd``, ``safe_vddl_hold``, ``safe_vddl_ramp``, ``safe_en_low`` and ``safe_vddh_ramp``;
+       ``test_forty_microamps_in_the_bleed_direction_fail``.

@@ -306,3 +306,98 @@ Gate-level pulse set the wall time
    degrees, beside the 75.03 to 75.04 of the loops at the other codes. The two clean-clone runs of these changes
    took 23 min 57 s and 21 min 58 s of wall time and 141 and 134 CPU-minutes, with gate_pulse at 14.8 CPU-minutes in
    the second.
+
+Safe state judged on the load's own bleed
+   The safe-state measure subtracted from the load current the bleed that the series capacitors' charge can drive
+   through the tissue resistance, whenever the two flowed the same way. After a full-scale stim phase that bleed
+   reaches about 53 uA, so a site that wrongly drove up to 42% of full scale in the discharge direction would have
+   read 0 %. The safe decks now save the channel currents of the bridge's top and bottom switches, and the measure
+   judges the sink current through S and the current from VDDH through the top switches, which the bleed through the
+   discharge switches never carries. A measure test with 40 uA in the bleed direction reads over 30 % of full scale.
+
+Detector gate charge against a nanoampere pull-up
+   The first clamps with a reference-fed pull-up used a long detector so that its current matched a pull-up of 3 nA.
+   When VDDL moves, the channel charge under the detector's gate leaves partly through its drain, and a detector of
+   144 um² drew 21 nA from VDDL as VDDL fell at 40 mV/us against the 3 nA pull-up, so ok never fell. With 12 nA of
+   pull-up the falling trip sat 200 to 260 mV under the rising one. The detector now runs at about 15 nA at tt with
+   27 um² of gate, which is why the clamp draws more than its 20 nA budget. A replica that cancels the gate charge
+   failed because its node rested 0.22 V high after a rise.
+
+Clamp pull-up drew sense below VSS at power-up
+   240 um² of pull-up channel forms as VDDH passes 1.4 V while the reference's start-up still holds its bias low. It
+   pulled the sense node negative, and ok rose to 1.2 V for 30 ns with VDDL absent. Shorter pull-ups (L 5 um), a
+   cascode between the pull-up and the sense node, and the start-up node holding the first stage's output low fixed
+   it.
+
+Clamp's first-stage load overpowered the start-up hold
+   At slow_cold the first stage's current load, fully on while the reference's bias was held low, lifted ok to half
+   of VDDH for 40 ns with VDDH at 1.8 V. A 0.3/10 PMOS in series now limits that load to a few microamperes.
+
+Slow reference settling delayed ok
+   1.3 pF of PMOS gate on the reference's bias at 3 nA gave a time constant of about 15 us, so ok rose 5.2 us after
+   VDDL was good at slow_cold. With the pull-up devices at L 5 um, ok rises 1.2 us after.
+
+Rail discharge stopped the gate-level power-up
+   With an lv NMOS of 0.3/1 discharging the switched rail, the gate-level pulse at tt stopped with "timestep too
+   small" at 0.701 us, at the PD pin buffer, while VDDL came up. Scratch runs to 1.5 us went through without the
+   device, with an hv NMOS of 0.6/0.45 and with an lv NMOS of 1/0.5. The discharge device is the hv NMOS of 0.6/0.45.
+
+Power-down deck stopped on the core's clock edges at fast_hot
+   With a 50 ns step limit the power-down deck stopped between 6.5 and 10.0 us at every trtol tried (7 throughout,
+   1 to 8 us, 1 to 17 us), each stop naming the bench's reference mirror. It ran through with a 20 ns step limit, and
+   it now runs at trtol 1 up to 1.5 us after PD is asserted and at 7 after that.
+
+Supply meters in the analog site stopped an RTL deck
+   Four zero-volt meters placed inside stim_analog for the power-down breakdown made the code_path deck at tt stop at
+   1.35 us ("timestep too small, cause unrecorded"), and it ran to its end without them. The meters now sit only in
+   the gate-level netlists, outside stim_analog.
+
+Kit clock gate dominates the always-powered logic
+   With the clock running in power-down the kit's clock gate draws 47 nA at fast_hot (16.9 nA with the clock held),
+   because its internal clock inverters toggle every cycle, and the eleven isolation gates draw 4.8 nA each. A plain
+   AND costs about 6 nA but passes a short clock pulse when PD rises in the high phase, so the clock gate stays.
+
+Isolation control renamed and buffered by the flow
+   The isolation check looked for the control net by name, and found nothing in the routed netlist: the flow's
+   synthesis renames wires, and the resizer split the control's fanout of eleven behind a buffer (the library's
+   fanout limit is eight). The check now follows buffer chains, requires every isolation gate to share one control,
+   and requires that control's gate to take PD and the core's reset release alone.
+
+Port order lost in the routed netlists
+   OpenROAD writes a block's ports in name order, and read_slang does not number them in declaration order either.
+   The order now comes from the RTL's port list and is checked against the elaborated ports.
+
+Clock-tree dummy loads read as unconnected inputs
+   Yosys gives directions only to connected pins, so the open outputs of the clock tree's dummy loads read as
+   unconnected inputs. The pin directions now come from the kit's cell library.
+
+Port buffers on the routed blocks
+   With the flow's port buffering, the switched block had 27 more sg13g2_buf_1 cells, and on the always-powered side
+   a port buffer would put a gate on a switched output that floats in power-down. Both blocks are routed with
+   DONT_BUFFER_PORTS.
+
+Routed netlists stopped the gate-level pulse
+   With the gate-level SPICE written from the two routed blocks, the gate-level pulse at tt stopped with "timestep too
+   small" in every scratch run, mostly 0.3 ns after a falling clock edge after the release (7.0, 9.0 or 11.0 us) and
+   naming the bench's reference mirror, otherwise during the power-up (0.77 to 3.9 us). The settings tried were the
+   deck's own (trtol 7 to 8 us and 28 after, a 50 ns step limit), trtol 1 to 8 us and 7, 14 or 28 after, trtol 1 to
+   17 us with a 20 ns step limit, a 20 ns step limit alone, cshunt of 1 and 10 fF, rshunt of 1e12 ohm, reltol 1e-3
+   with abstol 1e-10, backward Euler to 8 or 12 us, a 1 pF pad load on the clock pin, 1 fF on each open output of the
+   clock tree's dummy loads, those loads removed, the clock tree's sg13g2_buf_4 replaced by sg13g2_buf_1, and each
+   net's capacitance from the flow's extraction. The same deck ran to its end on the blocks synthesised apart (pulse
+   error 0.0287 %), and with the first-cut clamp the routed netlists stopped as well, so the routed netlists trigger
+   the stop. The gate-level benches therefore simulate the blocks synthesised apart, and the flow routes and times
+   the same two blocks.
+
+Level-shifter decks timed the new clamp
+   With the reference-fed clamp, ok first reached 90% of VDDH about 3.5 us after VDDH began to rise at slow_cold,
+   because the reference starts with VDDH. Every sample of the level-shifter deck at slow_cold and 3.6 V, and the
+   bank_bounce deck there, found ok low at the bank's edges at 3 us and gave no value. The bank now switches at 5 us.
+   The wait for the clamp now runs with a 50 ns step limit, which had stopped 8 of the 100 samples on the first-cut
+   clamp's pull-up stack. All 100 samples ran, and the worst delay moved from 4.702 to 4.705 ns.
+
+VDDL hold case stopped with the new clamp
+   With reltol 1e-3, a 20 ns step limit and no cshunt, the VDDL hold case stopped with "timestep too small" at
+   slow_cold (21.8 us) and at fast_hot (21.3 us, at the bench's reference mirror) once the clamp took its pull-up
+   from a reference. With cshunt and a 200 ns step limit, as in the other site decks, it ran to its end at every
+   corner.

@@ -20,7 +20,7 @@ vigil_stim_driver is a hard macro for IHP SG13G2: one 3.3 V biphasic current-dri
 
 ## Results
 
-The table below is written by `measure/results_table.py` (`make results RUNS=... RUN=...`) from the values.csv of one whole sign-off run (`signoff run signoff/stim_driver.toml`, as `.ci/run` calls it), so it can't drift from the run that it names. Each figure is the worst over the corners and mismatch samples that its row names, and the last column is signoff's label of the netlist. signoff labels a figure schematic whenever any block of its bench is simulated from its schematic, so figures of benches that hold the drawn dac_core read schematic too, although dac_core itself is simulated from its extraction there. Rows, parts and faults still open are listed in `signoff/pending`, which CI prints. clamp_rise_margin_high_vddh and clamp_current stand out of reach of the first-cut clamp after four recorded attempts, whose records are in `doc/attempts` and which their rows name, so a release may carry them as unmet.
+The table below is written by `measure/results_table.py` (`make results RUNS=... RUN=...`) from the values.csv of one whole sign-off run (`signoff run signoff/stim_driver.toml`, as `.ci/run` calls it), so it can't drift from the run that it names. Each figure is the worst over the corners and mismatch samples that its row names, and the last column is signoff's label of the netlist. signoff labels a figure schematic whenever any block of its bench is simulated from its schematic, so figures of benches that hold the drawn dac_core read schematic too, although dac_core itself is simulated from its extraction there. Rows, parts and faults still open are listed in `signoff/pending`, which CI prints. clamp_current stands out of reach of the clamp's reference-fed design after four recorded attempts on that design, whose records are in `doc/attempts` and which the row names, so a release may carry it as unmet.
 
 <!-- results table: written by measure/results_table.py from a run's values.csv, do not edit -->
 
@@ -66,7 +66,7 @@ Figures from the clean-clone .ci/run of commit 3296c2f on 2026-12-24 (SIGNOFF OP
 
 <!-- end of results table -->
 
-dac_core is drawn (layout/dac_core.py, `make layout`), and every bench that holds it simulates its capacitance-only extraction. Its own configuration, signoff/dac_core.toml, holds DRC, LVS, the extraction and one row on the core alone. In the same run it ended in SIGNOFF PASS: no DRC error in the kit's KLayout deck, LVS matched, fs_ratio read 0.998 (limits 0.99 to 1.01) on the extraction at tt, and the planted layout fault was caught by LVS. The site's configuration holds three more planted faults, and the run caught each: a compensation capacitor ten times too large by the settle row, an inverted keep-switch gate by model_agreement, and an arm latch without its reset by the sequencer's testbench. Every other block is still simulated from its schematic with estimated wire loads. signoff labels the figures of the model, logic and flow benches, which are commands, configured. pd_current is taken with the sequencer as kit cells behind its VDDL header, and read 459.6 nA at fast_hot (68.7 nA from VDDH, 390.9 nA from VDDL). The gate-level release and pulse (gate_level_pulse) runs the sequencer as kit cells behind its header from power-down through one full-scale pulse at tt. Its deck takes its clock from `benches/gate_clock.sp`, a pwl with every edge listed that `benches/gate_clock.py` writes, because the run stopped at the 31st edge of ngspice's pulse source under every setting tried (Design failures).
+dac_core is drawn (layout/dac_core.py, `make layout`), and every bench that holds it simulates its capacitance-only extraction. Its own configuration, signoff/dac_core.toml, holds DRC, LVS, the extraction and one row on the core alone. In the same run it ended in SIGNOFF PASS: no DRC error in the kit's KLayout deck, LVS matched, fs_ratio read 0.998 (limits 0.99 to 1.01) on the extraction at tt, and the planted layout fault was caught by LVS. The site's configuration holds three more planted faults, and the run caught each: a compensation capacitor ten times too large by the settle row, an inverted keep-switch gate by model_agreement, and an arm latch without its reset by the sequencer's testbench. Every other block is still simulated from its schematic with estimated wire loads. signoff labels the figures of the model, logic and flow benches, which are commands, configured. pd_current is taken with the sequencer as kit cells behind its VDDL header, after a release, a start of the stim phase and PD asserted again, and read 237.7 nA at fast_hot (49.3 nA from VDDH, 188.3 nA from VDDL); the Datasheet breaks it down by block. The gate-level release and pulse (gate_level_pulse) runs the sequencer as kit cells behind its header from power-down through one full-scale pulse at tt. Its deck takes its clock from `benches/gate_clock.sp`, a pwl with every edge listed that `benches/gate_clock.py` writes, because the run stopped at the 31st edge of ngspice's pulse source under every setting tried (Design failures).
 
 ![dac_core as drawn](doc/plots/dac_core_layout.png)
 
@@ -126,7 +126,9 @@ dac_core is drawn as a grid of 6 by 20 units at a pitch of 16.6 by 9.0 um: the 6
 
 Each bottom switch of the H-bridge is an NMOS with a PMOS in parallel, because an NMOS alone has almost no overdrive with S at 2 V and VDDH at 3.0 V.
 
-The sequencer's switched logic sits behind a VDDL header that is off in power-down. The always-powered part holds the arm latch (the kit's latch with reset, set while PD is high and cleared by the clamp's reset), releases the switched logic from reset on the first falling clock edge after PD falls, and isolates every output until then. A release after power-down therefore runs one pulse, and a VDDL recovery with PD low runs none. Its testbench and reset test run in Icarus, and flow/run_flow.py takes it through the kit's stock OpenROAD flow at the slow and fast corners with a 5% derate.
+The sequencer's switched logic sits behind a VDDL header that is off in power-down, with the EN and CODE input buffers, and its rail is discharged while the header is off. The always-powered part holds the arm latch (the kit's latch with reset, set while PD is high and cleared by the clamp's reset), releases the switched logic from reset on the first falling clock edge after PD falls, passes the clock to the switched logic through the kit's clock gate from then on, and isolates every output until then. Its isolation gates drive the level shifters and BUSY, and the PD input buffer is the only other cell on VDDL. A release after power-down therefore runs one pulse, and a VDDL recovery with PD low runs none. Its testbench and reset test run in Icarus, and flow/run_flow.py takes the always-powered part and the switched logic through the kit's stock OpenROAD flow as two blocks, times both at the slow and fast corners with a 5% derate, and flow/gate_netlist.py synthesises the same two blocks apart for the gate-level SPICE, because the routed netlists stopped the gate-level pulse under every simulator setting tried (Design failures).
+
+The VDDL clamp takes its pull-up current from a beta-multiplier reference on the kit's rhigh resistor, which does not depend on VDDH, so its trips hold over the whole VDDH range. The safe-state rows read the sink current through S and the current from VDDH through the bridge's top switches, which the load's own bleed through the discharge switches never carries.
 
 The Verilog-A model gives the electrode current against code and phase, continuous in time. Its bench fits the replica ratio and the bit weights from a DC sweep of every code, the sink's output conductance and knee from a DC sweep of the voltage across it, and the phase timing from the sequencer's RTL, at the same corner and on the same netlists as the rest of the run. It then compares one full-scale stim phase of the model with one of the transistors into the standard load. The Datasheet has the model's parameters and records.
 
@@ -167,4 +169,4 @@ The table gives the CPU time of each bench in the whole run that gave the result
 
 The same run took 134 CPU-minutes in all by `/usr/bin/time` around `.ci/run` (7,976 s user and 66 s system) and 21 min 58 s of wall time on 8 cores, within the budget of 150 CPU-minutes that keeps a 2-core machine well inside 120 minutes and within the 30 minutes that CI aims at. The wall time follows gate_pulse, which signoff starts about 5 minutes into the run, after the benches of the locked rows, and which finishes last, about 20 minutes in. An earlier clean-clone run of the same commit took 23 min 57 s and 141 CPU-minutes (8,417 s user and 67 s system) with the same figures. The four clean-clone runs before the gate-level pulse resumed at trtol 28 and the stability deck went straight to its transient operating point took 144 to 168 CPU-minutes and 28 min 5 s to 32 min 25 s, with gate_pulse alone at 22 to 25 CPU-minutes (Design failures, "Gate-level pulse set the wall time"). Runs on this machine vary by 10 to 30% in CPU time from one to the next, unchanged benches too.
 
-The pulse, safe_pd, code_path, safe_en_low and safe_vddh_ramp decks set `.option reltol=1e-3 cshunt=1e-16` over the site-wide reltol of 1e-4 of the `[spice]` options. cshunt puts 0.1 fF from every node to ground, which keeps a Newton iterate at a high-impedance node from taking a psp103 evaluation to a NaN that ngspice would carry into every retry. XSPICE lowers trtol to 1 in any deck with digital parts, and after every corner of the clock source ngspice restarts its step from a tenth of the last one, so most of a long deck's time points fall on the clock edges. The long site decks therefore bring the supplies up at trtol 1, stop at 4 us and resume at ngspice's default trtol of 7 (`set xtrtol=7`). pulse, safe_pd, code_path and safe_en_low then run with a step limit of 200 ns. safe_vddl_hold (reltol 1e-3, no cshunt) keeps a step limit of 20 ns, because it stopped at 100 ns, and safe_vddl_ramp (reltol 1e-4, no cshunt) runs its VDDL ramps at trtol 1 and has a step limit of 100 ns. safe_vddh_ramp keeps trtol 1 and a step limit of 100 ns throughout. The gate-level decks keep the site-wide reltol and set cshunt. The gate-level pulse has a step limit of 50 ns, and from 8 us, 2.5 us after the release, it resumes at trtol 28; ngspice applies `set xtrtol` only in a deck with a digital device, so that deck carries a pull-down tied to nothing. The stability deck goes straight to ngspice's transient operating point, the one method that converged at every corner. Scratch runs of the new settings at every corner, which are not kept, gave the judged figures of the earlier settings within 0.01 percentage points (Design failures). With the stability deck's change, one tt loop's phase margin moved from 74.78 to 75.03 degrees, beside the 75.03 to 75.04 of the loops at the other codes; the worst over the corners, 71.69 degrees at fast_hot, did not move.
+The pulse, safe_pd, code_path, safe_en_low, safe_vddh_ramp and safe_vddl_hold decks set `.option reltol=1e-3 cshunt=1e-16` over the site-wide reltol of 1e-4 of the `[spice]` options. cshunt puts 0.1 fF from every node to ground, which keeps a Newton iterate at a high-impedance node from taking a psp103 evaluation to a NaN that ngspice would carry into every retry. XSPICE lowers trtol to 1 in any deck with digital parts, and after every corner of the clock source ngspice restarts its step from a tenth of the last one, so most of a long deck's time points fall on the clock edges. The long site decks therefore bring the supplies up at trtol 1, stop at 4 us and resume at ngspice's default trtol of 7 (`set xtrtol=7`). pulse, safe_pd, code_path, safe_en_low and safe_vddl_hold then run with a step limit of 200 ns; safe_vddl_hold had kept a step limit of 20 ns without cshunt, and so stopped at two corners once the clamp took its pull-up from a reference. safe_vddl_ramp (reltol 1e-4, no cshunt) runs its VDDL ramps at trtol 1 and has a step limit of 100 ns. safe_vddh_ramp keeps trtol 1 and a step limit of 100 ns throughout. The gate-level decks keep the site-wide reltol and set cshunt. The gate-level pulse has a step limit of 50 ns, and from 8 us, 2.5 us after the release, it resumes at trtol 28; ngspice applies `set xtrtol` only in a deck with a digital device, so that deck carries a pull-down tied to nothing. The power_down deck runs at trtol 1 until 1.5 us after PD is asserted again and at 7 after that, with a step limit of 20 ns, because with 50 ns it stopped at every trtol tried. The stability deck goes straight to ngspice's transient operating point, the one method that converged at every corner. Scratch runs of the new settings at every corner, which are not kept, gave the judged figures of the earlier settings within 0.01 percentage points (Design failures). With the stability deck's change, one tt loop's phase margin moved from 74.78 to 75.03 degrees, beside the 75.03 to 75.04 of the loops at the other codes; the worst over the corners, 71.69 degrees at fast_hot, did not move.
