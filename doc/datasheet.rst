@@ -144,7 +144,7 @@ their reasons in ``signoff/pending``.
 
 .. results table: written by measure/results_table.py from a run's values.csv, do not edit
 
-Figures from the clean-clone .ci/run of commit 3296c2f on 2026-12-24 (SIGNOFF OPEN, 21 min 58 s of wall time on 8 cores). Each is the worst over the corners and samples that its row names.
+Figures from the clean-clone .ci/run of commit 47fab98 on 2026-12-25 (SIGNOFF OPEN, 33 min 7 s of wall time on 8 cores). Each is the worst over the corners and samples that its row names.
 
 .. list-table::
    :header-rows: 1
@@ -181,7 +181,7 @@ Figures from the clean-clone .ci/run of commit 3296c2f on 2026-12-24 (SIGNOFF OP
      - schematic
    * - residual_charge (stretch)
      - at most 0.1 %
-     - 0.0339 %
+     - 0.034 %
      - fast_hot
      - schematic
    * - headroom
@@ -191,7 +191,7 @@ Figures from the clean-clone .ci/run of commit 3296c2f on 2026-12-24 (SIGNOFF OP
      - schematic
    * - settle
      - at most 5 us
-     - 2.08 us
+     - 3.39 us
      - slow_cold
      - schematic
    * - level_shift
@@ -206,7 +206,7 @@ Figures from the clean-clone .ci/run of commit 3296c2f on 2026-12-24 (SIGNOFF OP
      - schematic
    * - pd_current (stretch)
      - at most 50 nA
-     - 460 nA, missed
+     - 238 nA, missed
      - fast_hot
      - schematic
    * - phase_margin
@@ -216,7 +216,7 @@ Figures from the clean-clone .ci/run of commit 3296c2f on 2026-12-24 (SIGNOFF OP
      - schematic
    * - startup
      - at most 3 us
-     - 0.638 us
+     - 1.67 us
      - slow_cold
      - schematic
    * - model_agreement
@@ -236,12 +236,12 @@ Figures from the clean-clone .ci/run of commit 3296c2f on 2026-12-24 (SIGNOFF OP
      - configured
    * - setup_slack
      - at least 0 ns
-     - 298 ns
+     - 299 ns
      - tt
      - configured
    * - hold_slack
      - at least 0 ns
-     - 0.142 ns
+     - 0.118 ns
      - tt
      - configured
    * - flow_violations
@@ -251,33 +251,38 @@ Figures from the clean-clone .ci/run of commit 3296c2f on 2026-12-24 (SIGNOFF OP
      - configured
    * - gate_level_pulse (project)
      - at most 5 %
-     - 0.0294 %
+     - 0.0287 %
      - tt
+     - schematic
+   * - pd_isolation_glitch (project)
+     - at most 100 mV
+     - 0.00497 mV
+     - fast_hot
      - schematic
    * - safe_vddl_hold (project)
      - at most 1 %
-     - 0 %
-     - tt
+     - 0.0103 %
+     - slow_cold
      - schematic
    * - safe_vddl_ramp (project)
      - at most 1 %
-     - 0 %
-     - tt
+     - 0.0121 %
+     - slow_cold
      - schematic
    * - safe_pd (project)
      - at most 1 %
-     - 0 %
-     - tt
+     - 0.00467 %
+     - fast_hot
      - schematic
    * - safe_en_low (project)
      - at most 1 %
-     - 4.24e-09 %
+     - 0.000741 %
      - fast_hot
      - schematic
    * - safe_vddh_ramp (project)
      - at most 1 %
-     - 0.000132 %
-     - slow_cold
+     - 0.00101 %
+     - fast_hot
      - schematic
    * - code_path (project)
      - at most 0.5 LSB
@@ -286,33 +291,63 @@ Figures from the clean-clone .ci/run of commit 3296c2f on 2026-12-24 (SIGNOFF OP
      - schematic
    * - iref_headroom (project)
      - at least 0.3 V
-     - 0.841 V
+     - 0.908 V
      - slow_cold
      - schematic
    * - clamp_rise_margin (project)
      - at least 30 mV
-     - 54.2 mV
-     - slow_cold sample 3
+     - 34.5 mV
+     - fast_hot sample 3
      - schematic
    * - clamp_rise_margin_high_vddh (project)
      - at least 30 mV
-     - -39.6 mV, missed
+     - 94.6 mV
      - slow_cold vdd=3.6 sample 3
+     - schematic
+   * - clamp_rise_margin_low_vddh (project)
+     - at least 30 mV
+     - 44.1 mV
+     - fast_hot vdd=3.0 sample 3
      - schematic
    * - clamp_fall_margin (project)
      - at least 30 mV
-     - 110 mV
+     - 64.4 mV
      - slow_cold sample 1
+     - schematic
+   * - clamp_fall_margin_high_vddh (project)
+     - at least 30 mV
+     - 51.3 mV
+     - slow_cold vdd=3.6 sample 1
+     - schematic
+   * - clamp_fall_margin_low_vddh (project)
+     - at least 30 mV
+     - 309 mV
+     - fast_hot vdd=3.0 sample 1
      - schematic
    * - clamp_current (project)
      - at most 20 nA
-     - 58.8 nA, missed
-     - fast_hot sample 4
+     - 40.2 nA, missed
+     - fast_hot sample 3
      - schematic
    * - clamp_reset_hold (project)
      - 1 to 5 us
-     - 1.09 us
+     - 1.13 us
      - fast_hot
+     - schematic
+   * - bank_bounce (project)
+     - at most 10 %
+     - 0.426 %
+     - tt vdd=3.6
+     - schematic
+   * - clamp_rise_margin_soft_start (project)
+     - at least 30 mV
+     - 57.1 mV
+     - fast_hot vdd=3.6 sample 3
+     - schematic
+   * - clamp_fall_margin_soft_start (project)
+     - at least 30 mV
+     - 300 mV
+     - fast_hot vdd=3.6 sample 1
      - schematic
    * - bus_dnl (project)
      - at most 0.5 LSB
@@ -364,6 +399,11 @@ release PD at 5.5 us. The clamp's rising trip keeps at least 34.5 mV below 1.08 
 51.3 mV above the level shifters' floor at every locked corner, at VDDH 3.0 and 3.6 V and on VDDL ramps of 20 and
 10 mV/us, over five mismatch samples. It draws 32.8 to 40.2 nA at fast_hot against its 20 nA budget, a row that stands out of
 reach after four recorded attempts on its design (doc/attempts).
+
+The clamp's reference starts with VDDH, so at slow_cold the clamp releases the shifters about 3.4 us after VDDH
+begins to rise, and a PD release before then waits for it. The settle bench, which releases PD 1 us after VDDH is
+up, therefore reads 3.39 us at slow_cold (2.08 us with the first-cut clamp), and the startup row's time after a
+VDDH ramp reads 1.67 us there (0.02 us before). Both stay within their rows.
 
 When the whole shifter bank switches at once, the clamp's ok line dips by up to 26 % of VDDH for about 2 ns through
 the ok-gated devices of the shifters. Two shifters that hold their state on the same line move their outputs by at
@@ -429,25 +469,25 @@ electrode pin leaves the rails only briefly at the phase edges, and the largest 
      - WE above VDDH
      - WE below VSS
    * - tt
-     - 0.44 V for 1.1 ns
-     - 0.11 V, under 0.1 ns
+     - 0.43 V for 1.1 ns
+     - 0.09 V
      - 0.02 V
-     - 0.05 V
+     - 0.04 V
    * - slow_cold
-     - 0.48 V for 1.3 ns
-     - 0.10 V
+     - 0.46 V for 1.4 ns
+     - 0.08 V
      - 0.01 V
      - 0.04 V
    * - fast_hot
-     - 0.39 V for 1.1 ns
-     - 0.11 V, under 0.1 ns
+     - 0.37 V for 1.1 ns
+     - 0.09 V
      - 0.03 V
      - 0.05 V
 
 The times are those spent more than 0.1 V beyond the rail. The IREF pin takes 8.0 uA from a PMOS mirror on VDDH in
 the benches. The reference source must hold its current with the pin up to 0.3 V below VDDH (row
-``iref_headroom``). Node X, the pin, rises from 0.01 V at the release to at most 1.40 V (fast_hot), 1.76 V (tt) and
-2.16 V (slow_cold), so at slow_cold, with VDDH at 3.0 V, the pin stays 0.84 V below VDDH against the 0.3 V
+``iref_headroom``). Node X, the pin, rises from 0.01 V at the release to at most 1.36 V (fast_hot), 1.70 V (tt) and
+2.09 V (slow_cold), so at slow_cold, with VDDH at 3.0 V, the pin stays 0.91 V below VDDH against the 0.3 V
 required.
 
 No noise figure is given. ngspice's devices are silent in transient, and no ``.noise`` run has been made of the

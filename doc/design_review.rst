@@ -39,7 +39,7 @@ the key of its open item in ``signoff/pending`` is given instead.
        while unpowered, and every latch powers up safe.
      - Project rows ``safe_vddl_hold``, ``safe_vddl_ramp`` and ``safe_vddh_ramp`` (10 us VDDH ramp with VDDL absent),
        every corner; the clamp's own trip rows ``clamp_rise_margin``, ``clamp_fall_margin`` and
-       ``clamp_rise_margin_high_vddh`` of the ``clamp_trip`` bench, the last still missed at VDDH 3.6 V.
+       ``clamp_rise_margin_high_vddh`` of the ``clamp_trip`` bench, with the rest of the clamp rows under T1.
    * - R4
      - medium
      - The wake-up budget had no time for the OTA to slew the cascode gate, and left out the release latency.
@@ -88,9 +88,9 @@ the key of its open item in ``signoff/pending`` is given instead.
      - medium
      - The sequencer in d_cosim draws no current, so the power-down row would read low.
      - The power_down bench runs the synthesised sequencer as kit cells, with its switched logic behind a VDDL header.
-       Its always-powered part and the pin buffers stay on VDDL.
+       Its always-powered part and the PD input buffer stay on VDDL.
      - Stretch row ``pd_current`` of the ``power_down`` bench at fast_hot, on the gate netlists written by
-       flow/gate_netlist.py. It reads 459 nA and is missed (``pd_current_stretch``). No fault leaves the header on.
+       flow/gate_netlist.py. It reads 237.7 nA and is missed (``pd_current_stretch``). No fault leaves the header on.
    * - R11
      - medium
      - Planted faults caught by dnl or pulse add 20 minutes to CI.

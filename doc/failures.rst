@@ -401,3 +401,9 @@ VDDL hold case stopped with the new clamp
    slow_cold (21.8 us) and at fast_hot (21.3 us, at the bench's reference mirror) once the clamp took its pull-up
    from a reference. With cshunt and a 200 ns step limit, as in the other site decks, it ran to its end at every
    corner.
+
+Clamp release slowed the site's start at slow_cold
+   With the reference-fed clamp the settle row read 3.39 us at slow_cold, where it had read 2.08 us, and the startup
+   row's time after the VDDH ramp 1.67 us, where it had read 0.02 us. The clamp's reference starts with VDDH, so at
+   slow_cold ok rises about 3.4 us after VDDH begins to rise, and the settle bench releases PD 1 us after VDDH is up.
+   Both rows stay met. Not mended; the datasheet gives the release time that PD must wait for.

@@ -24,7 +24,7 @@ The table below is written by `measure/results_table.py` (`make results RUNS=...
 
 <!-- results table: written by measure/results_table.py from a run's values.csv, do not edit -->
 
-Figures from the clean-clone .ci/run of commit 3296c2f on 2026-12-24 (SIGNOFF OPEN, 21 min 58 s of wall time on 8 cores). Each is the worst over the corners and samples that its row names.
+Figures from the clean-clone .ci/run of commit 47fab98 on 2026-12-25 (SIGNOFF OPEN, 33 min 7 s of wall time on 8 cores). Each is the worst over the corners and samples that its row names.
 
 | row | limit | worst figure | where | netlist |
 |---|---|---|---|---|
@@ -33,33 +33,40 @@ Figures from the clean-clone .ci/run of commit 3296c2f on 2026-12-24 (SIGNOFF OP
 | dnl | at most 0.5 LSB | 0.0769 LSB | tt sample 22 | schematic |
 | fs_sigma | at most 1 % | 0.337 % | slow_cold, sigma/mean of 40 samples | schematic |
 | net_charge | at most 0.5 % | 0.049 % | fast_hot | schematic |
-| residual_charge (stretch) | at most 0.1 % | 0.0339 % | fast_hot | schematic |
+| residual_charge (stretch) | at most 0.1 % | 0.034 % | fast_hot | schematic |
 | headroom | at most 2 % | 0.0137 % | slow_cold | schematic |
-| settle | at most 5 us | 2.08 us | slow_cold | schematic |
+| settle | at most 5 us | 3.39 us | slow_cold | schematic |
 | level_shift | at most 20 ns | 4.71 ns | slow_cold vdd=3.6 sample 25 | schematic |
 | overhead_power | at most 220 uW | 152 uW | tt | schematic |
-| pd_current (stretch) | at most 50 nA | 460 nA, missed | fast_hot | schematic |
+| pd_current (stretch) | at most 50 nA | 238 nA, missed | fast_hot | schematic |
 | phase_margin | at least 60 deg | 71.7 deg | fast_hot | schematic |
-| startup | at most 3 us | 0.638 us | slow_cold | schematic |
+| startup | at most 3 us | 1.67 us | slow_cold | schematic |
 | model_agreement | at most 2 % | 0.0414 % | fast_hot | schematic |
 | logic_bench | at most 0 | 0 | tt | configured |
 | logic_reset | at most 0 | 0 | tt | configured |
-| setup_slack | at least 0 ns | 298 ns | tt | configured |
-| hold_slack | at least 0 ns | 0.142 ns | tt | configured |
+| setup_slack | at least 0 ns | 299 ns | tt | configured |
+| hold_slack | at least 0 ns | 0.118 ns | tt | configured |
 | flow_violations | at most 0 | 0 | tt | configured |
-| gate_level_pulse (project) | at most 5 % | 0.0294 % | tt | schematic |
-| safe_vddl_hold (project) | at most 1 % | 0 % | tt | schematic |
-| safe_vddl_ramp (project) | at most 1 % | 0 % | tt | schematic |
-| safe_pd (project) | at most 1 % | 0 % | tt | schematic |
-| safe_en_low (project) | at most 1 % | 4.24e-09 % | fast_hot | schematic |
-| safe_vddh_ramp (project) | at most 1 % | 0.000132 % | slow_cold | schematic |
+| gate_level_pulse (project) | at most 5 % | 0.0287 % | tt | schematic |
+| pd_isolation_glitch (project) | at most 100 mV | 0.00497 mV | fast_hot | schematic |
+| safe_vddl_hold (project) | at most 1 % | 0.0103 % | slow_cold | schematic |
+| safe_vddl_ramp (project) | at most 1 % | 0.0121 % | slow_cold | schematic |
+| safe_pd (project) | at most 1 % | 0.00467 % | fast_hot | schematic |
+| safe_en_low (project) | at most 1 % | 0.000741 % | fast_hot | schematic |
+| safe_vddh_ramp (project) | at most 1 % | 0.00101 % | fast_hot | schematic |
 | code_path (project) | at most 0.5 LSB | 0.0805 LSB | fast_hot | schematic |
-| iref_headroom (project) | at least 0.3 V | 0.841 V | slow_cold | schematic |
-| clamp_rise_margin (project) | at least 30 mV | 54.2 mV | slow_cold sample 3 | schematic |
-| clamp_rise_margin_high_vddh (project) | at least 30 mV | -39.6 mV, missed | slow_cold vdd=3.6 sample 3 | schematic |
-| clamp_fall_margin (project) | at least 30 mV | 110 mV | slow_cold sample 1 | schematic |
-| clamp_current (project) | at most 20 nA | 58.8 nA, missed | fast_hot sample 4 | schematic |
-| clamp_reset_hold (project) | 1 to 5 us | 1.09 us | fast_hot | schematic |
+| iref_headroom (project) | at least 0.3 V | 0.908 V | slow_cold | schematic |
+| clamp_rise_margin (project) | at least 30 mV | 34.5 mV | fast_hot sample 3 | schematic |
+| clamp_rise_margin_high_vddh (project) | at least 30 mV | 94.6 mV | slow_cold vdd=3.6 sample 3 | schematic |
+| clamp_rise_margin_low_vddh (project) | at least 30 mV | 44.1 mV | fast_hot vdd=3.0 sample 3 | schematic |
+| clamp_fall_margin (project) | at least 30 mV | 64.4 mV | slow_cold sample 1 | schematic |
+| clamp_fall_margin_high_vddh (project) | at least 30 mV | 51.3 mV | slow_cold vdd=3.6 sample 1 | schematic |
+| clamp_fall_margin_low_vddh (project) | at least 30 mV | 309 mV | fast_hot vdd=3.0 sample 1 | schematic |
+| clamp_current (project) | at most 20 nA | 40.2 nA, missed | fast_hot sample 3 | schematic |
+| clamp_reset_hold (project) | 1 to 5 us | 1.13 us | fast_hot | schematic |
+| bank_bounce (project) | at most 10 % | 0.426 % | tt vdd=3.6 | schematic |
+| clamp_rise_margin_soft_start (project) | at least 30 mV | 57.1 mV | fast_hot vdd=3.6 sample 3 | schematic |
+| clamp_fall_margin_soft_start (project) | at least 30 mV | 300 mV | fast_hot vdd=3.6 sample 1 | schematic |
 | bus_dnl (project) | at most 0.5 LSB | 0.0313 LSB | fast_hot sample 4 | schematic |
 | bus_fs_error_typical (project) | at most 2 % | 0.0145 % | tt | schematic |
 | bus_fs_error (project) | at most 5 % | 0.0236 % | slow_cold | schematic |
@@ -142,31 +149,33 @@ The table gives the CPU time of each bench in the whole run that gave the result
 
 | bench | runs | CPU time a run | CPU minutes in all |
 |---|---|---|---|
+| bank_bounce | 2 | 9 s a sample at slow_cold (not run at tt) | 0.3 |
 | clamp_release | 3 | 2 s | 0.1 |
-| clamp_trip | 20 | 14 s a sample | 4.7 |
-| code_path | 3 | 4 min 45 s | 14.7 |
-| dnl | 120 | 5 s a sample | 10.2 |
-| dnl_bus | 18 | 9 s a sample | 3.5 |
-| flow | 1 | 1 min 48 s | 1.8 |
-| gate_pulse | 1 | 14 min 51 s | 14.8 |
-| headroom | 1 | 43 s at slow_cold (not run at tt) | 0.7 |
-| level_shifter | 100 | 6 s a sample at slow_cold (not run at tt) | 9.5 |
-| logic | 1 | 0 s | 0.0 |
-| model | 3 | 51 s | 2.7 |
-| power_down | 1 | 2 min 32 s at fast_hot (not run at tt) | 2.5 |
-| pulse | 3 | 3 min 12 s | 9.9 |
-| safe_en_low | 3 | 1 min 38 s | 4.7 |
-| safe_pd | 3 | 6 min 44 s | 20.5 |
-| safe_vddh_ramp | 3 | 11 s | 0.6 |
-| safe_vddl_hold | 3 | 2 min 0 s | 6.7 |
-| safe_vddl_ramp | 3 | 4 min 35 s | 13.0 |
-| settle | 3 | 29 s | 1.4 |
-| stability | 3 | 1 min 24 s | 4.4 |
-| startup | 3 | 52 s | 2.7 |
-| whole run | 299 |  | 129.2 |
+| clamp_trip | 25 | 20 s a sample | 8.1 |
+| clamp_trip_soft | 10 | 25 s a sample at fast_hot (not run at tt) | 4.2 |
+| code_path | 3 | 6 min 24 s | 19.3 |
+| dnl | 120 | 6 s a sample | 13.7 |
+| dnl_bus | 18 | 12 s a sample | 4.3 |
+| flow | 1 | 3 min 15 s | 3.3 |
+| gate_pulse | 1 | 19 min 57 s | 19.9 |
+| headroom | 1 | 1 min 7 s at slow_cold (not run at tt) | 1.1 |
+| level_shifter | 100 | 9 s a sample at slow_cold (not run at tt) | 14.4 |
+| logic | 1 | 1 s | 0.0 |
+| model | 3 | 1 min 18 s | 3.7 |
+| power_down | 1 | 13 min 0 s at fast_hot (not run at tt) | 13.0 |
+| pulse | 3 | 4 min 27 s | 13.9 |
+| safe_en_low | 3 | 2 min 0 s | 5.9 |
+| safe_pd | 3 | 9 min 4 s | 27.7 |
+| safe_vddh_ramp | 3 | 18 s | 0.9 |
+| safe_vddl_hold | 3 | 2 min 4 s | 6.2 |
+| safe_vddl_ramp | 3 | 5 min 34 s | 16.9 |
+| settle | 3 | 48 s | 2.4 |
+| stability | 3 | 1 min 49 s | 5.6 |
+| startup | 3 | 1 min 26 s | 4.6 |
+| whole run | 316 |  | 189.4 |
 
 <!-- end of cpu table -->
 
-The same run took 134 CPU-minutes in all by `/usr/bin/time` around `.ci/run` (7,976 s user and 66 s system) and 21 min 58 s of wall time on 8 cores, within the budget of 150 CPU-minutes that keeps a 2-core machine well inside 120 minutes and within the 30 minutes that CI aims at. The wall time follows gate_pulse, which signoff starts about 5 minutes into the run, after the benches of the locked rows, and which finishes last, about 20 minutes in. An earlier clean-clone run of the same commit took 23 min 57 s and 141 CPU-minutes (8,417 s user and 67 s system) with the same figures. The four clean-clone runs before the gate-level pulse resumed at trtol 28 and the stability deck went straight to its transient operating point took 144 to 168 CPU-minutes and 28 min 5 s to 32 min 25 s, with gate_pulse alone at 22 to 25 CPU-minutes (Design failures, "Gate-level pulse set the wall time"). Runs on this machine vary by 10 to 30% in CPU time from one to the next, unchanged benches too.
+The same run took 177.6 CPU-minutes in all by `/usr/bin/time` around `.ci/run` (10,570 s user and 88 s system) and 33 min 7 s of wall time on 8 cores. That is over the budget of 150 CPU-minutes that keeps a 2-core machine well inside 120 minutes, and over the 30 minutes that CI aims at, and it stands in `signoff/pending` as `ci_cpu_budget`. The file times above add up to 189.4 minutes, more than the CPU time that `/usr/bin/time` counts. The run before it, of commit 369c9d7, took 164.8 CPU-minutes and 31 min 16 s, with three benches that stopped early (level_shifter and bank_bounce at slow_cold, safe_vddl_hold at two corners), which the commit after it mended. Against the run that the previous table named, the power-down bench now runs a release and the start of a pulse (13.0 CPU-minutes), the clamp benches have twice the runs, the level-shifter deck waits 2 us longer for the clamp, the README's main command runs first, and benches that did not change took 10 to 40% more CPU time. gate_pulse still sets the wall time: signoff starts it after the benches of the locked rows, and it finishes last.
 
 The pulse, safe_pd, code_path, safe_en_low, safe_vddh_ramp and safe_vddl_hold decks set `.option reltol=1e-3 cshunt=1e-16` over the site-wide reltol of 1e-4 of the `[spice]` options. cshunt puts 0.1 fF from every node to ground, which keeps a Newton iterate at a high-impedance node from taking a psp103 evaluation to a NaN that ngspice would carry into every retry. XSPICE lowers trtol to 1 in any deck with digital parts, and after every corner of the clock source ngspice restarts its step from a tenth of the last one, so most of a long deck's time points fall on the clock edges. The long site decks therefore bring the supplies up at trtol 1, stop at 4 us and resume at ngspice's default trtol of 7 (`set xtrtol=7`). pulse, safe_pd, code_path, safe_en_low and safe_vddl_hold then run with a step limit of 200 ns; safe_vddl_hold had kept a step limit of 20 ns without cshunt, and so stopped at two corners once the clamp took its pull-up from a reference. safe_vddl_ramp (reltol 1e-4, no cshunt) runs its VDDL ramps at trtol 1 and has a step limit of 100 ns. safe_vddh_ramp keeps trtol 1 and a step limit of 100 ns throughout. The gate-level decks keep the site-wide reltol and set cshunt. The gate-level pulse has a step limit of 50 ns, and from 8 us, 2.5 us after the release, it resumes at trtol 28; ngspice applies `set xtrtol` only in a deck with a digital device, so that deck carries a pull-down tied to nothing. The power_down deck runs at trtol 1 until 1.5 us after PD is asserted again and at 7 after that, with a step limit of 20 ns, because with 50 ns it stopped at every trtol tried. The stability deck goes straight to ngspice's transient operating point, the one method that converged at every corner. Scratch runs of the new settings at every corner, which are not kept, gave the judged figures of the earlier settings within 0.01 percentage points (Design failures). With the stability deck's change, one tt loop's phase margin moved from 74.78 to 75.03 degrees, beside the 75.03 to 75.04 of the loops at the other codes; the worst over the corners, 71.69 degrees at fast_hot, did not move.
